@@ -1,0 +1,102 @@
+itov amplifier loop stability
+
+* amplifier with rf and cf as in itov, the copy pair on s, vn through 3k,
+* and a voltage probe and a current probe between s and the amplifier's inm
+.subckt stab_loop vdda vn_src out s vinj=0 iinj=0
+IIB vdda ib dc 10u
+RVN vn_src vn 3k
+XAMP vdda 0 vn inm out ib tia_amp
+XRF out s 0 rppd w=0.5u l=21.5u b=0
+XCF out s cap_cmim w=4.1u l=4.1u
+XWO out 0 cparasitic c=50f
+VPR inm s dc 0 ac {vinj}
+IPR 0 inm dc 0 ac {iinj}
+
+* copy pair biased from a 40u diode pair, its pmos source on a vint replica
+IREF vdda vref dc 40u
+XRP rmid rmid vref vref sg13_hv_pmos w=80u l=0.45u
+XRN rmid rmid 0 0 sg13_hv_nmos w=14u l=0.45u
+EVINT vint 0 vref 0 1
+XCP s rmid vint vint sg13_hv_pmos w=80u l=0.45u
+XCN s rmid 0 0 sg13_hv_nmos w=14u l=0.45u
+.ends stab_loop
+
+VDD vdd_s 0 dc {vdd}
+RDD vdd_s vdda 1
+VVN vn_src 0 dc 0.75
+
+* 1 pf adc capacitor
+XL1V vdda vn_src out1v s1v stab_loop vinj=1 iinj=0
+XL1I vdda vn_src out1i s1i stab_loop vinj=0 iinj=1
+XC1V out1v 0 cap_cmim w=25.8u l=25.8u
+XC1I out1i 0 cap_cmim w=25.8u l=25.8u
+
+* wire only
+XL0V vdda vn_src out0v s0v stab_loop vinj=1 iinj=0
+XL0I vdda vn_src out0i s0i stab_loop vinj=0 iinj=1
+
+* closed loop with 1 pf, current into s
+XCLOSED vdda vn_src outcl scl stab_loop vinj=0 iinj=0
+XCCL outcl 0 cap_cmim w=25.8u l=25.8u
+IS 0 scl dc 0 ac 1
+
+.control
+ac dec 100 10k 10g
+
+* loop gain from the voltage and current injection ratios
+let tv1 = -v(s1v) / v(xl1v.inm)
+let ti1 = i(v.xl1i.vpr) / (1 - i(v.xl1i.vpr))
+let t1 = (tv1 * ti1 - 1) / (tv1 + ti1 + 2)
+let tv0 = -v(s0v) / v(xl0v.inm)
+let ti0 = i(v.xl0i.vpr) / (1 - i(v.xl0i.vpr))
+let t0 = (tv0 * ti0 - 1) / (tv0 + ti0 + 2)
+let t1db = db(t1)
+let t0db = db(t0)
+let t1ph = 180 / pi * cph(t1)
+let t0ph = 180 / pi * cph(t0)
+
+* phase margins, failing numbers where no crossing is found
+let ugf1 = -1
+let ugf0 = -1
+let ph1 = -999
+let ph0 = -999
+meas ac ugf1 when t1db=0 fall=1
+meas ac ugf0 when t0db=0 fall=1
+meas ac ph1 find t1ph when t1db=0 fall=1
+meas ac ph0 find t0ph when t0db=0 fall=1
+let pm1 = -999
+let pm0 = -999
+let ugf_mhz = -999
+let ugf0_mhz = -999
+if ugf1 > 0
+  let pm1 = 180 + ph1
+  let ugf_mhz = ugf1 / 1e6
+end
+if ugf0 > 0
+  let pm0 = 180 + ph0
+  let ugf0_mhz = ugf0 / 1e6
+end
+let pm = min(pm1, pm0)
+
+* closed-loop transimpedance
+let zdb = db(v(outcl))
+let zdc = zdb[0]
+let bw = -1
+meas ac bw when zdb=zdc-3 fall=1
+let bw_mhz = -999
+if bw > 0
+  let bw_mhz = bw / 1e6
+end
+let peak = vecmax(zdb) - zdc
+let rt = 10^(zdc/20) / 1000
+
+echo "tia_pm_deg = $&pm"
+echo "tia_pm_1p_deg = $&pm1"
+echo "tia_pm_0p_deg = $&pm0"
+echo "tia_ugf_mhz = $&ugf_mhz"
+echo "tia_ugf_0p_mhz = $&ugf0_mhz"
+echo "tia_bw_mhz = $&bw_mhz"
+echo "tia_peak_db = $&peak"
+echo "tia_rt_kohm = $&rt"
+.endc
+.end

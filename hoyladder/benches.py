@@ -1,0 +1,296 @@
+"""Command benches: each finds its own trim code, then measures at its corner."""
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+import numpy as np
+
+from . import measure, rawfile, spice, trim
+
+ROOT = spice.ROOT
+RANGES = {
+    "20m": {"rng": 0, "target": 20e6, "stop": 60e6, "tone": 0.93 * 18.26e6},
+    "5m": {"rng": 1, "target": 5e6, "stop": 15e6, "tone": 0.93 * 4.57e6},
+}
+SEARCH = {"temp": 27, "vdd": 3.3, "dvdd": 1.2}
+FULL_SCALE_RMS = 0.5 / math.sqrt(2)
+
+SOURCES = """
+vvdda vdda_s 0 dc {vdd} ac {acsup}
+rvdda vdda_s vdda 1
+vdvdd dvdd_s 0 {dvdd}
+rdvdd dvdd_s dvdd 1
+ven en 0 {dvdd}
+vinp inp_src 0 dc {vcm} ac {acin/2} sin({vcm} {amp/2} {ftone} 0)
+vinn inn_src 0 dc {vcm} ac {acin/2} 180 sin({vcm} {-amp/2} {ftone} 0)
+"""
+
+
+class Bench:
+    def __init__(self, name):
+        self.name = name
+        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.runs = 0
+
+    def deck(self, body, params, conditions=None):
+        header = self.header
+        if conditions:
+            header = re.sub(r"(?m)^\.temp .*$", f".temp {conditions['temp']}", header)
+            header = re.sub(r"(?m)^\.param vdd=.*$", f".param vdd={conditions['vdd']}", header)
+            header = re.sub(r"(?m)^\.param dvdd=.*$", f".param dvdd={conditions['dvdd']}", header)
+        values = {"rng": 0, "code": 16, "vcm": 1.4, "acin": 0, "acsup": 0, "amp": 0, "ftone": 1e6}
+        values.update(params)
+        param_line = ".param " + " ".join(f"{key}={value}" for key, value in values.items())
+        return "\n".join([
+            f"* hoyladder {self.name} bench",
+            header,
+            self.netlist,
+            param_line,
+            ".include benches/fixture.inc",
+            SOURCES,
+            ".control",
+            "set noaskquit",
+            body,
+            ".endc",
+            ".end",
+            "",
+        ])
+
+    def simulate(self, body, params, conditions=None):
+        self.runs += 1
+        name = f"{self.name}{self.runs:02d}"
+        raw = self.folder / f"{name}.raw"
+        body = body.replace("RAW", str(raw))
+        if raw.exists():
+            raw.unlink()
+        spice.run(self.deck(body, params, conditions), self.folder, name)
+        return rawfile.read(raw)
+
+    def response(self, params, sweep, conditions=None, node="v(out)"):
+        plots = self.simulate(f"ac {sweep}\nwrite RAW {node}", params, conditions)
+        plot = rawfile.find(plots, "AC Analysis")
+        return np.real(plot["frequency"]), plot[node]
+
+    def points(self, params, frequencies, conditions=None, node="v(out)"):
+        """Response at a few single frequencies, one small-signal run each in one deck."""
+        body = ["set appendwrite"]
+        for frequency in frequencies:
+            body += [f"ac lin 1 {frequency:g} {frequency:g}", f"write RAW {node}"]
+        plots = [plot for plot in self.simulate("\n".join(body), params, conditions) if plot.name == "AC Analysis"]
+        if len(plots) != len(frequencies):
+            raise rawfile.RawFileError(f"expected {len(frequencies)} AC plots, found {len(plots)}")
+        return [complex(plot[node][0]) for plot in plots]
+
+    def find_code(self, band):
+        """Trim code at 27 C and 3.3 V, from the magnitude at the target frequency."""
+        spec = RANGES[band]
+
+        def error(code):
+            reference, at_target = self.points({"rng": spec["rng"], "code": code, "acin": 1}, [10e3, spec["target"]], SEARCH)
+            return 20 * math.log10(abs(at_target)) - (20 * math.log10(abs(reference)) - 3.0)
+
+        result = trim.search(error)
+        steps = " ".join(f"{code}:{value:+.3f}" for code, value in result.trials)
+        print(f"search {band} code {result.code} after {result.calls} runs (code and dB over target {steps})")
+        return result.code
+
+    def cutoff(self, band, code, conditions=None):
+        spec = RANGES[band]
+        freq, h = self.response(
+            {"rng": spec["rng"], "code": code, "acin": 1},
+            f"dec 40 {spec['target'] / 20:g} {spec['target'] * 4:g}", conditions)
+        return measure.cutoff(freq, h, ref_freq=freq[0])
+
+
+def figure(name, value):
+    if not math.isfinite(value):
+        raise measure.MeasurementError(f"{name} is {value}")
+    print(f"{name} = {value:.6g}")
+
+
+def ac_bench(bench):
+    for band, spec in RANGES.items():
+        code = bench.find_code(band)
+        freq, h = bench.response({"rng": spec["rng"], "code": code, "acin": 1}, "dec 50 10k 200Meg")
+        fc = measure.cutoff(freq, h)
+        print(f"{band} code {code} cutoff {fc / 1e6:.4g} MHz passband gain {measure.gain_db(freq, h, 10e3):.3f} dB")
+        figure(f"ripple_{band}_db", measure.ripple(freq, h, fc))
+        figure(f"atten_{band}_db", measure.attenuation(freq, h, spec["stop"]))
+
+
+def trim_bench(bench):
+    for band, spec in RANGES.items():
+        target = spec["target"]
+        code = bench.find_code(band)
+
+        fc_mid = bench.cutoff(band, 16, SEARCH)
+        fc_low = bench.cutoff(band, 0, SEARCH)
+        fc_high = bench.cutoff(band, 31, SEARCH)
+        neighbours = [c for c in (code - 1, code, code + 1) if 0 <= c <= 31]
+        for neighbour in neighbours:
+            fc = bench.cutoff(band, neighbour, SEARCH)
+            print(f"{band} at 27 C and 3.3 V code {neighbour} cutoff {fc / 1e6:.4g} MHz")
+        print(f"{band} fixed capacitance share {100 * fc_mid / fc_low:.1f} % of the code-16 total (from fc16 over fc0)")
+
+        errors = []
+        for temp in (-40, 85):
+            for vdd in (3.0, 3.6):
+                conditions = {"temp": temp, "vdd": vdd, "dvdd": 1.08 if vdd < 3.3 else 1.32}
+                fc = bench.cutoff(band, code, conditions)
+                error = 100 * abs(fc - target) / target
+                print(f"{band} held code {code} at {temp} C and {vdd} V cutoff {fc / 1e6:.4g} MHz error {error:.2f} %")
+                errors.append(error)
+        fc_corner = bench.cutoff(band, code)
+        errors.append(100 * abs(fc_corner - target) / target)
+        print(f"{band} held code {code} at the corner cutoff {fc_corner / 1e6:.4g} MHz")
+
+        figure(f"fc_err_{band}_pct", measure.worst(errors, "max"))
+        figure(f"span_{band}_pct", 100 * min(fc_mid / fc_high - 1, 1 - fc_mid / fc_low))
+        fc_untrimmed = bench.cutoff(band, 16)
+        figure(f"untrimmed_{band}_pct", 100 * (fc_untrimmed - target) / target)
+
+
+def psrr_bench(bench):
+    for band, spec in RANGES.items():
+        code = bench.find_code(band)
+        figures = []
+        for vcm in (1.2, 1.6):
+            base = {"rng": spec["rng"], "code": code, "vcm": vcm}
+            (signal,) = bench.points({**base, "acin": 1}, [1e6])
+            (supply,) = bench.points({**base, "acsup": 1}, [1e6])
+            value = measure.rejection_db(signal, supply)
+            print(f"{band} common mode {vcm} V rejection {value:.2f} dB")
+            figures.append(value)
+        figure(f"psrr_{band}_db", measure.worst(figures, "min"))
+
+
+def tone(bench, band, code, amplitude, frequency, periods):
+    spec = RANGES[band]
+    settle = 2e-6 if band == "20m" else 4e-6
+    stop = settle + periods / frequency
+    step = min(1e-9, 1 / frequency / 200)
+    plots = bench.simulate(
+        f"tran {step:g} {stop:g} 0 {step:g}\nwrite RAW v(out)",
+        {"rng": spec["rng"], "code": code, "amp": amplitude, "ftone": frequency})
+    plot = rawfile.find(plots, "Transient Analysis")
+    return np.real(plot["time"]), np.real(plot["v(out)"])
+
+
+def thd_bench(bench):
+    code = bench.find_code("20m")
+    time, out = tone(bench, "20m", code, 0.5, 1e6, 4)
+    figure("thd_dbc", measure.thd_dbc(time, out, 1e6, periods=4))
+    print(f"20m half-scale 1 MHz output amplitude {measure.amplitude(time, out, 1e6, periods=4):.4f} V")
+
+
+UPPER_LEVELS = ["integ1", "integ2", "integ3", "itov", "hoyladder"]
+NOISY = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos", "rppd": "nr1", "rhigh": "nr1"}
+
+
+def subcircuits(text):
+    cells = {}
+    name = None
+    for line in text.splitlines():
+        words = re.sub(r"\{[^}]*\}", "0", line.split(";")[0]).split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            name = words[1].lower()
+            cells[name] = []
+        elif words[0].lower() == ".ends":
+            name = None
+        elif name and words[0][0] in "xX":
+            model = next(word for word in reversed(words) if "=" not in word).lower()
+            cells[name].append((words[0].lower(), model))
+    return cells
+
+
+def devices(cells, cell, path):
+    """Noise-source names of every kit MOS and poly resistor below one instance."""
+    found = []
+    for instance, model in cells.get(cell, []):
+        if model in NOISY:
+            found.append((model, f"n.{path}.{instance}.{NOISY[model]}"))
+        elif model in cells:
+            found += devices(cells, model, f"{path}.{instance}")
+    return found
+
+
+def noise_bench(bench):
+    text = bench.netlist + "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in UPPER_LEVELS)
+    found = devices(subcircuits(text), "hoyladder", "xdut")
+    groups = {
+        "bank switches": [name for model, name in found if ".xbank." in name and model == "sg13_hv_nmos"
+                          and name.rsplit(".", 2)[-2].startswith(("xms", "xmr", "xmt"))],
+        "poly resistors": [name for model, name in found if model in ("rppd", "rhigh")],
+    }
+    for label, names in groups.items():
+        if not names:
+            raise measure.MeasurementError(f"no {label} found in the netlist")
+
+    for band, spec in RANGES.items():
+        code = bench.find_code(band)
+        listing = bench.folder / f"noise_{band}.txt"
+        plots = bench.simulate(
+            f"noise v(out) vinp dec 20 1k {spec['stop']:g} 1\nsetplot noise2\nwrite RAW onoise_total\nprint all > {listing}",
+            {"rng": spec["rng"], "code": code})
+        total = float(np.real(rawfile.find(plots, "Integrated Noise")["v(onoise_total)"][0]))
+        if not total > 0:
+            raise measure.MeasurementError(f"integrated output noise is {total}")
+        print(f"{band} output noise {total * 1e6:.1f} uV rms from 1 kHz to {spec['stop'] / 1e6:g} MHz")
+        contributions = noise_listing(listing)
+
+        # switches and poly resistors must add noise; a negative or undefined share voids the figure
+        for label, names in groups.items():
+            missing = [name for name in names if f"onoise_total_{name}" not in contributions]
+            if missing:
+                raise measure.MeasurementError(f"no noise figure for {len(missing)} {label}, e.g. {missing[0]}")
+            values = [contributions[f"onoise_total_{name}"] for name in names]
+            if not all(math.isfinite(value) and value > 0 for value in values):
+                raise measure.MeasurementError(f"the {label} have a negative, zero or undefined noise contribution")
+            largest = max(zip(values, names))
+            print(f"{band} {label}: {len(values)} devices, integrated contributions as ngspice lists them"
+                  f" from {min(values):.3g} to {largest[0]:.3g} V ({largest[1]})")
+        figure(f"dr_{band}_db", 20 * math.log10(FULL_SCALE_RMS / total))
+
+
+def noise_listing(path):
+    """name = value lines that ngspice prints for the integrated noise plot."""
+    values = {}
+    for line in pathlib.Path(path).read_text().splitlines():
+        name, separator, value = line.partition(" = ")
+        if separator:
+            try:
+                values[name.strip().lower()] = float(value)
+            except ValueError:
+                raise measure.MeasurementError(f"{path}: unreadable noise line {line!r}") from None
+    if not values:
+        raise measure.MeasurementError(f"{path}: no noise figures")
+    return values
+
+
+BENCHES = {"ac": ac_bench, "trim": trim_bench, "psrr": psrr_bench, "thd": thd_bench, "noise": noise_bench}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m hoyladder.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = Bench(argv[0])
+    try:
+        BENCHES[argv[0]](bench)
+    except (spice.SimulationError, rawfile.RawFileError, measure.MeasurementError, trim.TrimError, KeyError) as error:
+        print(f"{argv[0]} failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
