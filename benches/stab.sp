@@ -12,17 +12,24 @@ XWO out 0 cparasitic c=50f
 VPR inm s dc 0 ac {vinj}
 IPR 0 inm dc 0 ac {iinj}
 
-* copy pair biased from a 40u diode pair, its pmos source on a vint replica
-IREF vdda vref dc 40u
-XRP rmid rmid vref vref sg13_hv_pmos w=80u l=0.45u
-XRN rmid rmid 0 0 sg13_hv_nmos w=14u l=0.45u
+* integ3's output copy on s, its gates held by a core diode pair at 45u
+IREF vdda vref dc 45u
+XRP rmid rmid vref vref sg13_hv_pmos w=48u l=0.45u ng=8
+XRN rmid rmid 0 0 sg13_hv_nmos w=14u l=0.45u ng=8
 EVINT vint 0 vref 0 1
-XCP s rmid vint vint sg13_hv_pmos w=80u l=0.45u
-XCN s rmid 0 0 sg13_hv_nmos w=14u l=0.45u
+XCOPY rmid s vint 0 icopy fingers=9
 .ends stab_loop
 
 VDD vdd_s 0 dc {vdd}
 RDD vdd_s vdda 1
+
+* the whole filter, for the cancellation gain T of each integrator
+.param rng=0 code=16 vcm=1.4
+.include benches/fixture.inc
+vdvdd dvdd 0 {dvdd}
+ven en 0 {dvdd}
+vinp inp_src 0 {vcm}
+vinn inn_src 0 {vcm}
 VVN vn_src 0 dc 0.75
 
 * 1 pf adc capacitor
@@ -41,6 +48,34 @@ XCCL outcl 0 cap_cmim w=25.8u l=25.8u
 IS 0 scl dc 0 ac 1
 
 .control
+op
+let ga = @n.xdut.xi1.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi1.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi1.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm8.nsg13_hv_pmos[gds]
+let gb = @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi1.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm4.nsg13_hv_pmos[gds]
+let gm_ab = @n.xdut.xi1.xcore.xm3.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm4.nsg13_hv_pmos[gm]
+let gm_ba = @n.xdut.xi1.xcore.xm7.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm8.nsg13_hv_pmos[gm]
+let cancel = gm_ab / ga * gm_ba / gb
+let gm_ms = gm_ba * 1e3
+echo "integ1 cancellation gain T $&cancel from the core's own conductances, Gm $&gm_ms mS"
+let ga = @n.xdut.xi2.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi2.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi2.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi2.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi2.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi2.xcore.xm8.nsg13_hv_pmos[gds]
+let gb = @n.xdut.xi2.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi2.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi2.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi2.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi2.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi2.xcore.xm4.nsg13_hv_pmos[gds]
+let gm_ab = @n.xdut.xi2.xcore.xm3.nsg13_hv_nmos[gm] + @n.xdut.xi2.xcore.xm4.nsg13_hv_pmos[gm]
+let gm_ba = @n.xdut.xi2.xcore.xm7.nsg13_hv_nmos[gm] + @n.xdut.xi2.xcore.xm8.nsg13_hv_pmos[gm]
+let cancel = gm_ab / ga * gm_ba / gb
+let gm_ms = gm_ba * 1e3
+echo "integ2 cancellation gain T $&cancel from the core's own conductances, Gm $&gm_ms mS"
+let ga = @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi3.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm8.nsg13_hv_pmos[gds]
+let gb = @n.xdut.xi3.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi3.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi3.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm4.nsg13_hv_pmos[gds]
+let gm_ab = @n.xdut.xi3.xcore.xm3.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm4.nsg13_hv_pmos[gm]
+let gm_ba = @n.xdut.xi3.xcore.xm7.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm8.nsg13_hv_pmos[gm]
+let cancel = gm_ab / ga * gm_ba / gb
+let gm_ms = gm_ba * 1e3
+echo "integ3 cancellation gain T $&cancel from the core's own conductances, Gm $&gm_ms mS"
+let vint = v(xdut.vint)
+let vn = v(xdut.vn)
+echo "rail VINT $&vint V, VN $&vn V"
+let gate_room = v(vdda) - v(xdut.xrail.g)
+let follower_margin = v(vdda) - v(xdut.vint) - @n.xdut.xrail.xmf.nsg13_hv_nmos[vdss]
+echo "rail VDDA minus follower gate $&gate_room V, follower drain-source margin over its saturation voltage $&follower_margin V"
 ac dec 100 10k 10g
 
 * loop gain from the voltage and current injection ratios

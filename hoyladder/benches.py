@@ -30,13 +30,22 @@ vinn inn_src 0 dc {vcm} ac {acin/2} 180 sin({vcm} {-amp/2} {ftone} 0)
 
 
 class Bench:
-    def __init__(self, name):
+    def __init__(self, name, header, netlist, folder):
         self.name = name
-        self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        self.netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        self.folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+        self.header = header
+        self.netlist = netlist
+        self.folder = pathlib.Path(folder)
         self.runs = 0
+
+    @classmethod
+    def from_signoff(cls, name):
+        """The bench as signoff starts it, with the corner's models and the listed cells."""
+        return cls(
+            name,
+            pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+            os.environ["SIGNOFF_DIR"],
+        )
 
     def deck(self, body, params, conditions=None):
         header = self.header
@@ -170,23 +179,53 @@ def psrr_bench(bench):
         figure(f"psrr_{band}_db", measure.worst(figures, "min"))
 
 
-def tone(bench, band, code, amplitude, frequency, periods):
+BRANCHES = {
+    f"integ{n} {side}": f"@n.xdut.xi{n}.xcore.{device}.nsg13_hv_nmos[ids]"
+    for n in (1, 2, 3) for side, device in (("A side", "xm1"), ("core", "xm7"))
+}
+
+
+def tone(bench, band, code, amplitude, frequency, periods, vcm=1.4, probes=()):
+    """Output of a differential tone (amplitude is the peak of INP - INN) after the filter has settled."""
     spec = RANGES[band]
     settle = 2e-6 if band == "20m" else 4e-6
     stop = settle + periods / frequency
     step = min(1e-9, 1 / frequency / 200)
+    saved = " ".join(("v(out)",) + tuple(probes))
     plots = bench.simulate(
-        f"tran {step:g} {stop:g} 0 {step:g}\nwrite RAW v(out)",
-        {"rng": spec["rng"], "code": code, "amp": amplitude, "ftone": frequency})
+        f"save {saved}\ntran {step:g} {stop:g} 0 {step:g}\nwrite RAW {saved}",
+        {"rng": spec["rng"], "code": code, "amp": amplitude, "ftone": frequency, "vcm": vcm})
     plot = rawfile.find(plots, "Transient Analysis")
-    return np.real(plot["time"]), np.real(plot["v(out)"])
+    time = np.real(plot["time"])
+    start = np.searchsorted(time, settle)
+    # ngspice writes a saved device current as i(@device[ids])
+    return time, np.real(plot["v(out)"]), {probe: np.real(plot[f"i({probe})"])[start:] for probe in probes}
 
 
 def thd_bench(bench):
     code = bench.find_code("20m")
-    time, out = tone(bench, "20m", code, 0.5, 1e6, 4)
-    figure("thd_dbc", measure.thd_dbc(time, out, 1e6, periods=4))
-    print(f"20m half-scale 1 MHz output amplitude {measure.amplitude(time, out, 1e6, periods=4):.4f} V")
+    values = []
+    for vcm in (1.2, 1.6):
+        time, out, _ = tone(bench, "20m", code, 0.25, 1e6, 4, vcm)
+        value = measure.thd_dbc(time, out, 1e6, periods=4)
+        print(f"20m half-scale 1 MHz at common mode {vcm} V: THD {value:.2f} dBc, "
+              f"output amplitude {measure.amplitude(time, out, 1e6, periods=4):.4f} V")
+        values.append(value)
+    figure("thd_dbc", measure.worst(values, "max"))
+
+    # full scale at 0.93 of the ripple edge, where the scaled branches peak; nominal runs only, to save time
+    if os.environ.get("SIGNOFF_SEED"):
+        print("full-scale tones near the band edge are run at the nominal corners only, not in mismatch samples")
+        return
+    for band, spec in RANGES.items():
+        band_code = code if band == "20m" else bench.find_code(band)
+        time, out, currents = tone(bench, band, band_code, 0.5, spec["tone"], 12, probes=tuple(BRANCHES.values()))
+        print(f"{band} full-scale tone at {spec['tone'] / 1e6:.2f} MHz: THD "
+              f"{measure.thd_dbc(time, out, spec['tone'], periods=12):.2f} dBc, output amplitude "
+              f"{measure.amplitude(time, out, spec['tone'], periods=12):.4f} V")
+        for label, probe in BRANCHES.items():
+            current = currents[probe]
+            print(f"{band} {label} nmos current from {1e6 * current.min():.1f} to {1e6 * current.max():.1f} uA")
 
 
 UPPER_LEVELS = ["integ1", "integ2", "integ3", "itov", "hoyladder"]
@@ -257,7 +296,20 @@ def noise_bench(bench):
             largest = max(zip(values, names))
             print(f"{band} {label}: {len(values)} devices, integrated contributions as ngspice lists them"
                   f" from {min(values):.3g} to {largest[0]:.3g} V ({largest[1]})")
-        figure(f"dr_{band}_db", 20 * math.log10(FULL_SCALE_RMS / total))
+        dynamic_range = 20 * math.log10(FULL_SCALE_RMS / total)
+        print(f"{band} small-signal dynamic range {dynamic_range:.2f} dB")
+
+        # the full-scale sine must really come out, at 1 MHz and near the band edge
+        gains = bench.points({"rng": spec["rng"], "code": code, "acin": 1}, [1e6, spec["tone"]])
+        for frequency, gain, periods in zip((1e6, spec["tone"]), gains, (4, 12)):
+            time, out, _ = tone(bench, band, code, 0.5, frequency, periods)
+            large = 20 * math.log10(measure.amplitude(time, out, frequency, periods=periods) / 0.5)
+            small = 20 * math.log10(abs(gain))
+            print(f"{band} full scale at {frequency / 1e6:.2f} MHz: {large:.2f} dB against {small:.2f} dB small-signal")
+            if abs(large - small) > 0.5:
+                raise measure.MeasurementError(
+                    f"{band}: a full-scale tone at {frequency / 1e6:.2f} MHz is {large - small:+.2f} dB off its small-signal gain")
+        figure(f"dr_{band}_db", dynamic_range)
 
 
 def noise_listing(path):
@@ -283,7 +335,7 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m hoyladder.benches {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    bench = Bench(argv[0])
+    bench = Bench.from_signoff(argv[0])
     try:
         BENCHES[argv[0]](bench)
     except (spice.SimulationError, rawfile.RawFileError, measure.MeasurementError, trim.TrimError, KeyError) as error:

@@ -50,7 +50,15 @@ def header(corner):
     return "\n".join(lines) + "\n"
 
 
-def cell_netlist():
+def leaf_cells():
+    with open(ROOT / "signoff" / "hoyladder.toml", "rb") as handle:
+        return tomllib.load(handle)["library"]["cells"]
+
+
+def cell_netlist(leaves_only=False):
+    """Every cell, or only the leaf cells that signoff lists (benches include the levels above)."""
+    if leaves_only:
+        return "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in leaf_cells())
     return "".join(path.read_text() for path in sorted((ROOT / "cells").glob("*.spice")))
 
 

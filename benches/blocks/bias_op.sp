@@ -16,6 +16,7 @@ XLT LT LT 0 0 sg13_hv_nmos w=20u l=0.45u
 set numdgt=5
 op
 let ibr_ua = 1e6*i(vmr)
+let ibr_channel_ua = 1e6*@n.xb.xmqr.nsg13_hv_pmos[ids]
 let ibv_ua = 1e6*i(vmv)
 let ibt_ua = 1e6*i(vmt)
 let ivdda_ua = -1e6*i(vs)
@@ -26,14 +27,15 @@ let vdda_pb = v(vdda)-v(xb.pb)
 let vdda_pc = v(vdda)-v(xb.pc)
 let rs_mv = 1e3*v(xb.rs)
 let st = v(xb.st)
-print ibr_ua ibv_ua ibt_ua ivdda_ua vload nb nc vdda_pb vdda_pc rs_mv st
+print ibr_ua ibr_channel_ua ibv_ua ibt_ua ivdda_ua vload nb nc vdda_pb vdda_pc rs_mv st
 
 * core gm against the resistor
 let core_ua = 1e6*@n.xb.xmnb.nsg13_hv_nmos[ids]
+let diode_side_ua = 1e6*@n.xb.xmna.nsg13_hv_nmos[ids]
 let r_kohm = 1e-3*v(xb.rs)/@n.xb.xmnb.nsg13_hv_nmos[ids]
 let gm_id_core = @n.xb.xmna.nsg13_hv_nmos[gm]/@n.xb.xmna.nsg13_hv_nmos[ids]
 let gm_r_core = @n.xb.xmna.nsg13_hv_nmos[gm]*v(xb.rs)/@n.xb.xmnb.nsg13_hv_nmos[ids]
-print core_ua r_kohm gm_id_core gm_r_core
+print core_ua diode_side_ua r_kohm gm_id_core gm_r_core
 
 * margins of the cascoded devices
 let na_sat = v(xb.na) - @n.xb.xmna.nsg13_hv_nmos[vdss]
@@ -45,14 +47,18 @@ let qr_sat = v(xb.or) - v(ibr) - @n.xb.xmqr.nsg13_hv_pmos[vdss]
 print na_sat nm_sat nc_sat pa_sat or_sat qr_sat
 
 * supply rejection
-dc vs 3.0 3.6 0.02
+* The sweep starts below 3.0 V because its first point, solved from scratch, can carry a
+* branch current error of 0.5 % at ss_cold. The later points start from their neighbours.
+dc vs 2.9 3.6 0.02
 let n = length(i(vmr)) - 1
-let ibr_3v0_ua = 1e6*i(vmr)[0]
+let m = 5
+let ibr_3v0_ua = 1e6*i(vmr)[m]
 let ibr_3v6_ua = 1e6*i(vmr)[n]
-let ibr_pct_per_v = 100*(i(vmr)[n]-i(vmr)[0])/(0.6*i(vmr)[0])
-let ibv_pct_per_v = 100*(i(vmv)[n]-i(vmv)[0])/(0.6*i(vmv)[0])
-let ibt_pct_per_v = 100*(i(vmt)[n]-i(vmt)[0])/(0.6*i(vmt)[0])
-print ibr_3v0_ua ibr_3v6_ua ibr_pct_per_v ibv_pct_per_v ibt_pct_per_v
+let ibr_pct_per_v = 100*(i(vmr)[n]-i(vmr)[m])/(0.6*i(vmr)[m])
+let ibv_pct_per_v = 100*(i(vmv)[n]-i(vmv)[m])/(0.6*i(vmv)[m])
+let ibt_pct_per_v = 100*(i(vmt)[n]-i(vmt)[m])/(0.6*i(vmt)[m])
+let vs_3v0 = v(vs)[m]
+print vs_3v0 ibr_3v0_ua ibr_3v6_ua ibr_pct_per_v ibv_pct_per_v ibt_pct_per_v
 
 .endc
 .end

@@ -1,13 +1,13 @@
 bias resistor drift over temperature
-IR 0 TOP 2.5u
+IR 0 TOP 10u
 XR TOP MID 0 0 bias_res
 
 .control
 set numdgt=5
 dc temp -40 85 1
-let rp = (v(top)-v(mid))/2.5u
-let rh = v(mid)/2.5u
-let rs = v(top)/2.5u
+let rp = (v(top)-v(mid))/10u
+let rh = v(mid)/10u
+let rs = v(top)/10u
 let n = length(rs) - 1
 let at27 = 67
 

@@ -2,8 +2,14 @@
 
 The first start-up device pushed current from PB into NB while ST was high. Enabling from the off state at ss_cold and 3.0 V then gave no output current. NC was still at 0 V, so the NMOS cascodes were off and the injected current had no path to VSSA. NB rose until XMSD pulled ST down, and the kick ended before PB had moved. NC is made from PB and PC is made through a cascode on NC, so neither could rise on its own. A pull-up of ST that was throttled by NC made this worse, because NC rose early and starved it.
 
-The kick devices now pull PB and PC to VSSA, NC comes from an uncascoded PMOS so that it rises as soon as PB falls, and the pull-up of ST is gated by ENB alone. The enable settles within 0.5 us at every corner and supply in benches/blocks/bias_startup.sp.
+The kick devices now pull PB and PC to VSSA, NC comes from an uncascoded PMOS so that it rises as soon as PB falls, and the pull-up of ST is gated by ENB alone. The enable settles within 0.6 us at every corner and supply in benches/blocks/bias_startup.sp.
 
 The pull-up of ST is a 0.3 um wide PMOS of 100 um length. With ENB on the gate along its whole length, the enable edge coupled into ST and drove it 0.45 V below VSSA, and the 3.6 V transient at tt stopped with a timestep too small. The pull-up is now two devices in series, with ENB on the one at VDDA and VSSA on the gate of the one at ST.
 
 ENH must swing to VDDA. Held 0.6 V below VDDA at 85 C, the clamps on PB and PC conduct and the outputs drop by 14 %.
+
+Under the kit's mismatch models the cutoff spread from -36 % to +18 % at tt over eight seeds, which is beyond the trim span. The bias cell set this spread. Its core pair was a single 0.86 um finger against four of them, and the ratio of 1 to 4 left 73 mV across the resistor, so the threshold mismatch of the pair moved IBR between 4.7 and 12.3 uA. XMNA is now eight 1.75 um fingers of the integrator NMOS at 40 uA, which is the integrators' own density, and the PMOS mirror feeds XMNB a quarter of that current. XMNB has 64 fingers and so runs at a density 32 times lower, and the resistor carries 175 mV. The sigma of IBR over the same eight seeds fell from 24 % to 3.1 % in the cell alone, and Gm of the whole filter now spreads from -4.8 % to +6.7 %. The cell draws 85 uA at tt.
+
+XMNB sits with its bulk on its source in an isolated p-well. With its bulk on VSSA the body effect took a quarter of the voltage across the resistor and put the slope factor into gm times R, which then spread by 2.9 % either way over the four corners instead of 1.7 %.
+
+The larger core broke the start-up. XMPA has sixteen fingers against the single finger of XMPN, so NB rose long before NC. The kick ended as soon as XMSD saw NB, and the core stayed near zero with NB close to VDDA and both NMOS cascodes off. XMSD now takes its gate from NC, so ST stays high until the cascodes conduct.

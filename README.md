@@ -1,0 +1,69 @@
+# hoyladder
+
+hoyladder is a current-mode anti-alias lowpass filter for the on-chip ADC of a mixed-signal microcontroller on IHP SG13G2. It is a third-order 1 dB Chebyshev lowpass with two pin-selected cutoffs of 20 MHz and 5 MHz and a 5-bit cutoff trim. It runs from a 3.0 to 3.6 V analog rail from -40 to 85 C.
+
+The filter simulates a doubly terminated LC ladder (normalized values 2.0236, 0.9941 and 2.0236) through its signal-flow graph. Each of its three integrators is a complementary self-biased current-mode integrator, whose NMOS and PMOS mirrors both contribute transconductance, so its unity-gain frequency is the sum of their gm over the integrating capacitance (J. H. Bang, S. I. Cho, S. R. Lee, O. S. Kwon, H. K. Shin, "Realization of 3.3V Active Low-Pass Filter using Improved Continuous-Time Current-Mode CMOS Integrator", 1996, section II.2). Every block is hand-written SPICE on the kit's sg13_hv MOS, rppd and rhigh resistors and cap_cmim capacitors.
+
+```
+INP,INN -> vtoi --Is--> A integ1 --x1--> A integ2 --x2--> A integ3 --x3--> itov -> OUT -> ADC (1 pF)
+                        B <- x1, x2      B <- x3          B <- x3
+bias -> IB -> rail -> VINT (integrators), VN (itov reference)
+DVDD pins EN, RANGE, TRIM[4:0] -> lshift -> ENH, RANGEH, TRIMH[4:0] at VDDA level
+```
+
+The ladder is node-scaled. The core currents of the three integrators are x1/1.25, x2/2 and x3, and every integrator takes its inputs at half scale, so no core branch peaks above 1.04 times the full-scale output current (45 uA) in the passband. Each integrating capacitor is a bank between node B and the rails, with half of its fixed part returned to VINT so that node B follows the core's own level. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch.
+
+## Results
+
+RESULTS_TABLE
+
+The full run, every figure at every corner and the mismatch samples, is in `build/signoff/hoyladder/report.json` after `make test`. What is not met yet is listed with its reason in `signoff/pending`, which CI prints.
+
+![Trimmed response at tt, schematic](doc/response.png)
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA | supply | 3.0 to 3.6 V | analog rail |
+| VSSA | ground | 0 V | analog ground and substrate |
+| DVDD | supply | 1.08 to 1.32 V | core logic rail, used only by the level shifters |
+| INP, INN | input | common mode 1.2 to 1.6 V | differential input, full scale 1.0 Vpp differential |
+| OUT | output | VN plus or minus 0.5 V | single-ended output into an ADC sampling capacitor of up to 1 pF |
+| EN | input | DVDD logic | 1 runs the filter, 0 removes all bias current and pulls OUT to VSSA |
+| RANGE | input | DVDD logic | 0 selects 20 MHz, 1 selects 5 MHz |
+| TRIM[4:0] | input | DVDD logic | cutoff trim, 16 is the nominal code, a higher code gives a lower cutoff |
+
+The passband gain is 0 dB and OUT sits at VN (about 0.72 V at tt) with no signal. With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws about 1.5 uA.
+
+## Blocks
+
+| block | file | function |
+|---|---|---|
+| bias | cells/bias.spice | constant-gm reference with start-up, rppd in series with rhigh, three 10 uA outputs |
+| rail | cells/rail.spice | replica integrator branch in a loop that sets the follower gate, NMOS follower supplying VINT, and VN |
+| lshift | cells/lshift.spice | DVDD to VDDA level shifter, output 0 without DVDD |
+| vtoi | cells/vtoi.spice | degenerated differential pair with a push-pull current output into integ1 |
+| integ | cells/integ.spice | complementary self-biased integrator core |
+| icopy | cells/icopy.spice | output copy of a core current, ratio set by finger count |
+| capbank | cells/capbank.spice | trimmed capacitor bank with its RANGE copies |
+| integ1, integ2, integ3 | cells/integ1.spice and so on | core, copies and bank of each ladder integrator |
+| tia_amp, itov | cells/tia_amp.spice, cells/itov.spice | transimpedance output stage with rppd feedback |
+| hoyladder | cells/hoyladder.spice | top-level wiring |
+
+Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
+
+## Use
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice and the IHP SG13G2 kit under `$PDK_ROOT`. These come with the machine and are not installed by the project. The last line of `signoff run` is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+Two commands do all the set-up on a fresh machine (the Python packages in requirements.txt are installed by both):
+
+| command | what it does |
+|---|---|
+| `make` | simulates the whole filter at tt, trims it in both ranges and plots the response to doc/response.png |
+| `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ |
+
+`.ci/run` installs make, runs `make test`, prints signoff/pending and its own wall time.
+
+CPU_TABLE
