@@ -9,8 +9,8 @@ XM3 B A VSSA VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 45u, matched to XM1
 XM4 B A VINT VINT sg13_hv_pmos w=48u l=0.45u ng=8    ; 45u, matched to XM2
 
 * B diode pair, cancelled by the feedback pair
-XM5 B B VSSA VSSA sg13_hv_nmos w=13.3u l=0.45u ng=8    ; 43u, 5 % narrower fingers than XM7 to offset the drain conductances at B, T near 1
-XM6 B B VINT VINT sg13_hv_pmos w=45.6u l=0.45u ng=8    ; 43u, 5 % under XM8, as XM5
+XM5 B B VSSA VSSA sg13_hv_nmos w=13.02u l=0.45u ng=8    ; 42u, 7 % narrower fingers than XM7 to offset the drain conductances at B, set for the least ripple over mismatch in both ranges
+XM6 B B VINT VINT sg13_hv_pmos w=44.64u l=0.45u ng=8    ; 42u, 7 % under XM8, as XM5
 
 * B to A feedback pair, its gm sum is the integrator Gm
 XM7 A B VSSA VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 45u, gm/id 12, half of Gm

@@ -40,7 +40,7 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
    * - R4
      - Ripple moves about 0.18 dB for each 1 % of the cancellation gain T, and mismatch moves T.
      - Serious
-     - The B diode pair is 5 % narrower than the feedback pair, which offsets the drain conductances at B.
+     - The B diode pair is 7 % narrower than the feedback pair, which offsets the drain conductances at B.
        Switch time constants are under 0.05 ns (0.2 ns for the RANGE switches, which are on only in the 5 MHz
        range).
      - ``stab`` prints T of each integrator. Rows ``ripple_20m``, ``ripple_20m_mm``.
