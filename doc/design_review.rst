@@ -22,8 +22,8 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
      - Node scaling. Core currents are x1/1.25, x2/2 and x3, and every integrator takes its inputs at half
        scale, so no core branch peaks above 1.04 x3 and no A side above 2.0 x3 in the passband.
        C1, C2 and C3 are 1.265, 0.994 and 1.012 times Gm/wc.
-     - ``thd`` (THD at half scale). The full-scale tone at 0.93 of the ripple edge and the branch peak
-       currents are not printed yet (open). Rows ``dr_20m``, ``dr_5m``, ``power``.
+     - ``thd`` prints THD of a full-scale tone at 0.93 of the ripple edge in both ranges and the peak
+       current of each core and A-side branch. Rows ``dr_20m``, ``dr_5m``, ``power``.
    * - R2
      - Parasitics at node B add about 14 % of C as fixed capacitance, and the span falls short of 30 %.
      - Serious
@@ -85,15 +85,14 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
    * - C3
      - Dynamic range is taken from .noise with a full-scale sine that the filter may not deliver.
      - Serious
-     - Open: the noise figure does not yet require full-scale transients within 0.5 dB of the small-signal
-       gain.
-     - Listed in ``signoff/pending``.
+     - The noise bench runs full-scale transients at 1 MHz and at 0.93 of the ripple edge in each range and
+       fails its figure when either is more than 0.5 dB off the small-signal gain.
+     - Rows ``dr_20m``, ``dr_5m``.
    * - C4
      - No bench runs at the ends of the input common-mode range.
      - Serious
-     - ``func`` and ``psrr`` run at 1.2 V and 1.6 V and report the worse figure. ``thd`` runs at 1.4 V only
-       (open).
-     - Rows ``func``, ``psrr_20m``, ``psrr_5m``.
+     - ``func``, ``psrr`` and ``thd`` run at 1.2 V and 1.6 V and report the worse figure.
+     - Rows ``func``, ``psrr_20m``, ``psrr_5m``, ``thd``.
    * - C5
      - itov's stability is judged only with the ADC capacitor connected.
      - Serious

@@ -10,15 +10,21 @@ class MeasurementError(ValueError):
     pass
 
 
+def _series(x, y, names, least):
+    """Two finite 1-D arrays of one length, with at least `least` points."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y)
+    if x.ndim != 1 or y.shape != x.shape:
+        raise MeasurementError(f"{names[0]} and {names[1]} must be 1-D of one length, got {x.shape} and {y.shape}")
+    if x.size < least:
+        raise MeasurementError(f"{names[1]} has {x.size} points, at least {least} are needed")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasurementError(f"{names[1]} holds a NaN or an infinite value")
+    return x, y
+
+
 def _response(freq, h):
-    freq = np.asarray(freq, dtype=float)
-    h = np.asarray(h)
-    if freq.ndim != 1 or h.shape != freq.shape:
-        raise MeasurementError(f"frequency and response must be 1-D of one length, got {freq.shape} and {h.shape}")
-    if freq.size < 2:
-        raise MeasurementError(f"response has {freq.size} points, at least 2 are needed")
-    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))):
-        raise MeasurementError("response holds a NaN or an infinite value")
+    freq, h = _series(freq, h, ("frequency", "response"), 2)
     if freq[0] <= 0:
         raise MeasurementError(f"frequencies must be positive, the first is {freq[0]:g} Hz")
     if np.any(np.diff(freq) <= 0):
@@ -120,14 +126,8 @@ def rejection_db(signal_gain, supply_gain):
 
 def _harmonics(time, value, f0, harmonics, periods):
     """Peak amplitudes of harmonics 1..harmonics over the last whole periods."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if time.ndim != 1 or value.shape != time.shape:
-        raise MeasurementError(f"time and value must be 1-D of one length, got {time.shape} and {value.shape}")
-    if time.size < 4:
-        raise MeasurementError(f"waveform has {time.size} points")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise MeasurementError("waveform holds a NaN or an infinite value")
+    time, value = _series(time, value, ("time", "waveform"), 4)
+    value = value.astype(float)
     if np.any(np.diff(time) <= 0):
         raise MeasurementError("time is not strictly increasing")
     f0 = _frequency(f0, "fundamental frequency")
