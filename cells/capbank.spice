@@ -15,7 +15,7 @@ XCU1 TOP U1 cap_cmim w={side_u*sqrt(2)} l={side_u*sqrt(2)}    ; 2 lsb
 XCU2 TOP U2 cap_cmim w={side_u*2} l={side_u*2}    ; 4 lsb
 XCU3 TOP U3 cap_cmim w={side_u*sqrt(8)} l={side_u*sqrt(8)}    ; 8 lsb
 XCU4 TOP U4 cap_cmim w={side_u*4} l={side_u*4}    ; 16 lsb
-XMS0 U0 T0 VSSA VSSA sg13_hv_nmos w={wsw} l=0.45u ng={max(1, floor(wsw/10u))}    ; ron c at most 0.03 ns at 3.0 V
+XMS0 U0 T0 VSSA VSSA sg13_hv_nmos w={wsw} l=0.45u ng={max(1, floor(wsw/10u))}    ; ron c 0.045 ns at ss_hot (190 ohm for a 10 um switch), under 0.05 ns
 XMS1 U1 T1 VSSA VSSA sg13_hv_nmos w={2*wsw} l=0.45u ng={max(1, floor(2*wsw/10u))}    ; scaled with its unit
 XMS2 U2 T2 VSSA VSSA sg13_hv_nmos w={4*wsw} l=0.45u ng={max(1, floor(4*wsw/10u))}    ; scaled with its unit
 XMS3 U3 T3 VSSA VSSA sg13_hv_nmos w={8*wsw} l=0.45u ng={max(1, floor(8*wsw/10u))}    ; scaled with its unit
@@ -25,7 +25,7 @@ XMS4 U4 T4 VSSA VSSA sg13_hv_nmos w={16*wsw} l=0.45u ng={max(1, floor(16*wsw/10u
 * the switch gate is filtered to about 100 kHz so that VDDA ripple on RANGEH does not reach TOP
 XRF RANGEH RG VSSA rhigh w=0.5u l=73u b=0    ; about 200k
 XCF RG VSSA cap_cmim w=73u l=73u    ; 8 pF
-XMT TOP RG CT VSSA sg13_hv_nmos w={0.48e-3*c/10p} l=0.45u ng={max(1, floor(0.48e-3*c/10p/10u))}    ; ron times 3c under 0.2 ns, on only in the 5 MHz range
+XMT TOP RG CT VSSA sg13_hv_nmos w={0.48e-3*c/10p} l=0.45u ng={max(1, floor(0.48e-3*c/10p/10u))}    ; ron times 3.15c about 0.19 ns at ss_hot with its source near 0.85 V, on only in the 5 MHz range
 XMIN RB RANGEH VSSA VSSA sg13_hv_nmos w=1u l=0.45u    ; static inverter
 XMIP RB RANGEH VDDA VDDA sg13_hv_pmos w=2u l=0.45u    ; static inverter
 XMPD CT RB VSSA VSSA sg13_hv_nmos w=2u l=0.45u    ; holds the copies' top plate in the 20 MHz range
@@ -37,11 +37,11 @@ XCR1 CT R1 cap_cmim w={side_u*sqrt(6.3)} l={side_u*sqrt(6.3)}    ; 6.3 lsb
 XCR2 CT R2 cap_cmim w={side_u*sqrt(12.6)} l={side_u*sqrt(12.6)}    ; 12.6 lsb
 XCR3 CT R3 cap_cmim w={side_u*sqrt(25.2)} l={side_u*sqrt(25.2)}    ; 25.2 lsb
 XCR4 CT R4 cap_cmim w={side_u*sqrt(50.4)} l={side_u*sqrt(50.4)}    ; 50.4 lsb
-XMR0 R0 T0 VSSA VSSA sg13_hv_nmos w={0.75*wsw} l=0.45u ng={max(1, floor(0.75*wsw/10u))}    ; 3x cap at a 0.2 ns limit
-XMR1 R1 T1 VSSA VSSA sg13_hv_nmos w={1.5*wsw} l=0.45u ng={max(1, floor(1.5*wsw/10u))}
-XMR2 R2 T2 VSSA VSSA sg13_hv_nmos w={3*wsw} l=0.45u ng={max(1, floor(3*wsw/10u))}
-XMR3 R3 T3 VSSA VSSA sg13_hv_nmos w={6*wsw} l=0.45u ng={max(1, floor(6*wsw/10u))}
-XMR4 R4 T4 VSSA VSSA sg13_hv_nmos w={12*wsw} l=0.45u ng={max(1, floor(12*wsw/10u))}
+XMR0 R0 T0 VSSA VSSA sg13_hv_nmos w={0.75*wsw} l=0.45u ng={max(1, floor(0.75*wsw/10u))}    ; 3.15x the cap at 0.75x the width, 0.19 ns at ss_hot, on only in the 5 MHz range
+XMR1 R1 T1 VSSA VSSA sg13_hv_nmos w={1.5*wsw} l=0.45u ng={max(1, floor(1.5*wsw/10u))}    ; scaled with its unit
+XMR2 R2 T2 VSSA VSSA sg13_hv_nmos w={3*wsw} l=0.45u ng={max(1, floor(3*wsw/10u))}    ; scaled with its unit
+XMR3 R3 T3 VSSA VSSA sg13_hv_nmos w={6*wsw} l=0.45u ng={max(1, floor(6*wsw/10u))}    ; scaled with its unit
+XMR4 R4 T4 VSSA VSSA sg13_hv_nmos w={12*wsw} l=0.45u ng={max(1, floor(12*wsw/10u))}    ; scaled with its unit
 
 * wire loads
 XW1 U0 VSSA cparasitic c=2f

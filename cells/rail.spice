@@ -5,22 +5,22 @@ XMIC IB IB IX VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, self-biased cascode
 XMO PX IX VSSA VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, copy of XMI
 XMOC P IB PX VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, cascode, P follows VDDA so XMO must not see it
 XMPD P P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10u, long so that VINT moves little with VDDA
-XMPS1 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 11u into G, four copies of XMPD for 45u, under 0.25 V of headroom at ss_cold
-XMPS2 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 11u, as XMPS1
-XMPS3 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 11u, as XMPS1
-XMPS4 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 11u, as XMPS1
+XMPS1 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u into G, four copies of XMPD for 42u, under 0.25 V of headroom at ss_cold
+XMPS2 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
+XMPS3 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
+XMPS4 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
 
 * replica of one integrator branch under a replica follower, both followers with their drains on VDDA
-XMF1 VDDA G VR VR sg13_hv_nmos w=14u l=0.45u ng=8    ; 45u, gm/id 12, bulk on source as in its isolated p-well
-XMR2 VN VN VR VR sg13_hv_pmos w=48u l=0.45u ng=8    ; 45u, same device as the core pmos
-XMR1 VN VN VSSA VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 45u, same device as the core nmos
+XMF1 VDDA G VR VR sg13_hv_nmos w=14u l=0.45u ng=8    ; 42u, gm/id 12, bulk on source as in its isolated p-well
+XMR2 VN VN VR VR sg13_hv_pmos w=48u l=0.45u ng=8    ; 42u, same device as the core pmos
+XMR1 VN VN VSSA VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 42u, same device as the core nmos
 
 * G settles where the replica current equals the reference
-XMX GX VN VSSA VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 45u, copy of XMR1, closes the loop on G
-XMC G VR GX VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 45u, cascode from VR holds XMX's drain near VN so it copies XMR1
+XMX GX VN VSSA VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 42u, copy of XMR1, closes the loop on G
+XMC G VR GX VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 42u, cascode from VR holds XMX's drain near VN so it copies XMR1
 
 * follower for every integrator branch
-XMF VDDA G VINT VINT sg13_hv_nmos w=252u l=0.45u ng=144    ; 810u, 18x XMF1 in its own finger for the 17.4 branch currents plus margin
+XMF VDDA G VINT VINT sg13_hv_nmos w=252u l=0.45u ng=144    ; 760u, 18x XMF1 in its own finger for the 17.4 branch currents plus margin
 
 * off state
 XMEN ENB ENH VSSA VSSA sg13_hv_nmos w=1u l=0.45u    ; static inverter
