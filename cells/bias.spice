@@ -43,9 +43,10 @@ XMQT IBT PC OT VDDA sg13_hv_pmos w=14u l=0.45u ng=4    ; 10u, gm/id 12, cascode
 * start-up
 XMSU SM ENB VDDA VDDA sg13_hv_pmos w=0.3u l=50u    ; 0.3u, weak pull-up of ST, enabled by ENB
 XMSV ST VSSA SM VDDA sg13_hv_pmos w=0.3u l=50u    ; second half, gate on VSSA so the enable edge does not couple into ST
-XMSD ST NC VSSA VSSA sg13_hv_nmos w=1.75u l=0.45u    ; 0.3u in triode, gate on NC so that ST stays high until the nmos cascodes conduct
+XMSD ST NB VSSA VSSA sg13_hv_nmos w=1.75u l=0.45u    ; 0.3u in triode, one finger of XMNA, holds ST low when running
 XMSK PB ST VSSA VSSA sg13_hv_nmos w=0.3u l=2u    ; off when running, pulls PB down from the zero state
 XMSC PC ST VSSA VSSA sg13_hv_nmos w=0.3u l=2u    ; off when running, opens the pmos cascodes from the zero state
+XMSN VDDA ST NC VSSA sg13_hv_nmos w=0.3u l=2u    ; off when running, follower that lifts NC from the zero state so the nmos cascodes conduct before NB ends the kick
 
 * enable
 XMIN ENB ENH VSSA VSSA sg13_hv_nmos w=0.5u l=0.45u    ; inverter, no static current

@@ -47,11 +47,9 @@ let qr_sat = v(xb.or) - v(ibr) - @n.xb.xmqr.nsg13_hv_pmos[vdss]
 print na_sat nm_sat nc_sat pa_sat or_sat qr_sat
 
 * supply rejection
-* The sweep starts below 3.0 V because its first point, solved from scratch, can carry a
-* branch current error of 0.5 % at ss_cold. The later points start from their neighbours.
-dc vs 2.9 3.6 0.02
+dc vs 3.0 3.6 0.02
 let n = length(i(vmr)) - 1
-let m = 5
+let m = 0
 let ibr_3v0_ua = 1e6*i(vmr)[m]
 let ibr_3v6_ua = 1e6*i(vmr)[n]
 let ibr_pct_per_v = 100*(i(vmr)[n]-i(vmr)[m])/(0.6*i(vmr)[m])

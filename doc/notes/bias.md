@@ -12,4 +12,6 @@ Under the kit's mismatch models the cutoff spread from -36 % to +18 % at tt over
 
 XMNB sits with its bulk on its source in an isolated p-well. With its bulk on VSSA the body effect took a quarter of the voltage across the resistor and put the slope factor into gm times R, which then spread by 2.9 % either way over the four corners instead of 1.7 %.
 
-The larger core broke the start-up. XMPA has sixteen fingers against the single finger of XMPN, so NB rose long before NC. The kick ended as soon as XMSD saw NB, and the core stayed near zero with NB close to VDDA and both NMOS cascodes off. XMSD now takes its gate from NC, so ST stays high until the cascodes conduct.
+The larger core broke the start-up. XMPA has sixteen fingers against the single finger of XMPN, so NB rose long before NC. The kick ended as soon as XMSD saw NB, and the core stayed near zero with NB close to VDDA and both NMOS cascodes off. XMSN, a follower from ST, now lifts NC during the kick, so the cascodes conduct before XMSD on NB can end it.
+
+Gating XMSD from NC instead made the operating point of the whole filter fail at ss_cold with a singular matrix in the bias resistor, and the cell alone failed the same way from 2.8 to 3.0 V, since the kick then shut itself off through XMSK, PB, XMPN and NC without the core having to conduct. With XMSD on NB and XMSN lifting NC, the cell and the whole filter converge from scratch at all four corners.
