@@ -15,7 +15,37 @@ The ladder is node-scaled. The core currents of the three integrators are x1/1.2
 
 ## Results
 
-RESULTS_TABLE
+The table gives every locked row from the whole `.ci/run` of 2026-12-23 on a clean clone (8 cores, 1204 s), with every block simulated as its schematic (kit junction areas and estimated wire loads, no layout extracted). Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models. Stretch rows, which gate nothing, stood at 1.21 dB and 1.15 dB of ripple (1.0 dB asked), and 40.9 dB and 35.3 dB of supply rejection (40 dB asked).
+
+| row | limit | worst | at | range over the runs | status |
+|---|---|---|---|---|---|
+| func_tt | at least -1, at most 1 | -0.2246 dB | tt |  | met |
+| func | at least -1, at most 1 | -0.2582 dB | ss_hot | -0.258 to -0.164 | met |
+| ripple_20m | at most 1.5 | 1.21 dB | ss_hot | 1.16 to 1.21 | met |
+| ripple_5m | at most 1.5 | 1.154 dB | ff_cold | 1.1 to 1.15 | met |
+| ripple_20m_mm | at most 1.5 | 1.559 dB | tt sample 5 | 1.17 to 1.56 | missed |
+| ripple_5m_mm | at most 1.5 | 1.432 dB | tt sample 1 | 1.19 to 1.43 | met |
+| fc_20m | at most 5 | 2.012 % | ss_hot | 1.09 to 2.01 | met |
+| fc_5m | at most 5 | 2.035 % | ff_cold | 1.33 to 2.03 | met |
+| fc_20m_mm | at most 5 | 4.724 % | tt sample 4 | 0.385 to 4.72 | met |
+| fc_5m_mm | at most 5 | 5.757 % | tt sample 4 | 1.05 to 5.76 | missed |
+| span_20m | at least 30 | 32.72 % | ff_cold | 32.7 to 33.2 | met |
+| span_5m | at least 30 | 35.14 % | ss_cold | 35.1 to 35.7 | met |
+| atten_20m | at least 30 | 36.2 dB | tt | 36.2 to 36.9 | met |
+| atten_5m | at least 30 | 34.26 dB | ss_hot | 34.3 to 36.5 | met |
+| psrr_20m | at least 30 | 40.93 dB | ss_hot | 40.9 to 47 | met |
+| psrr_5m | at least 30 | 35.29 dB | ff_cold | 35.3 to 38.3 | met |
+| psrr_20m_mm | at least 30 | 38.49 dB | tt sample 4 | 38.5 to 48.7 | met |
+| thd | at most -40 | -51.42 dBc | ff_cold | -58 to -51.4 | met |
+| thd_mm | at most -40 | -50.71 dBc | tt sample 2 | -64.7 to -50.7 | met |
+| dr_20m | at least 54 | 46.08 dB | ss_hot | 46.1 to 49.2 | missed |
+| dr_5m | at least 54 | 49.47 dB | ss_hot | 49.5 to 52.8 | missed |
+| power | at most 5 | 3.981 mW | tt |  | met |
+| tia_pm | at least 45 | 64.04 deg | ff_cold | 64 to 69.8 | met |
+| startup | at most 10 | 1.183 us | ss_cold | 0.63 to 1.18 | met |
+| startup_mm | at most 10 | 0.8158 us | tt sample 5 | 0.71 to 0.816 | met |
+| model_fc_20m | at most 3 | | | | not built |
+| model_fc_5m | at most 3 | | | | not built |
 
 The full run, every figure at every corner and the mismatch samples, is in `build/signoff/hoyladder/report.json` after `make test`. What is not met yet is listed with its reason in `signoff/pending`, which CI prints.
 
@@ -34,7 +64,7 @@ The full run, every figure at every corner and the mismatch samples, is in `buil
 | RANGE | input | DVDD logic | 0 selects 20 MHz, 1 selects 5 MHz |
 | TRIM[4:0] | input | DVDD logic | cutoff trim, 16 is the nominal code, a higher code gives a lower cutoff |
 
-The passband gain is 0 dB and OUT sits at VN (about 0.72 V at tt) with no signal. With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws about 1.5 uA.
+The passband gain is 0 dB and OUT sits at VN (about 0.72 V at tt) with no signal. With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.4 to 2.4 uA over the corners (startup bench).
 
 ## Blocks
 
@@ -66,4 +96,19 @@ Two commands do all the set-up on a fresh machine (the Python packages in requir
 
 `.ci/run` installs make, runs `make test`, prints signoff/pending and its own wall time.
 
-CPU_TABLE
+## CPU time
+
+Each ngspice run is single-threaded. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last, in the `.ci/run` of 2026-12-23 on 8 cores, so it slightly understates runs that write their deck late.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| ac | 12 | 8.8 |
+| func | 4 | 5.4 |
+| noise | 4 | 21.8 |
+| power | 1 | 0.1 |
+| psrr | 12 | 11.0 |
+| stab | 4 | 1.9 |
+| startup | 12 | 3.1 |
+| thd | 9 | 25.7 |
+| trim | 12 | 21.5 |
+| all | 70 | 99.3 |
