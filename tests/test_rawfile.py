@@ -1,5 +1,8 @@
 import math
 import pathlib
+import shutil
+import subprocess
+import tempfile
 
 import numpy as np
 import pytest
@@ -8,8 +11,17 @@ from hoyladder import rawfile
 from hoyladder.rawfile import RawFileError
 
 CASES = pathlib.Path(__file__).parent / "cases"
-BINARY = CASES / "rc_lowpass_binary.raw"
-ASCII = CASES / "rc_lowpass_ascii.raw"
+
+
+def simulate_cases():
+    """Raw files of tests/cases/rc_lowpass.sp, written by ngspice for this session; none is committed."""
+    folder = pathlib.Path(tempfile.mkdtemp(prefix="rc_lowpass_"))
+    shutil.copy(CASES / "rc_lowpass.sp", folder)
+    subprocess.run(["ngspice", "-b", "rc_lowpass.sp"], cwd=folder, check=True, capture_output=True, timeout=60)
+    return folder / "rc_lowpass_binary.raw", folder / "rc_lowpass_ascii.raw"
+
+
+BINARY, ASCII = simulate_cases()
 TAU = 1e3 * 1e-9
 
 

@@ -64,7 +64,7 @@ The full run, every figure at every corner and the mismatch samples, is in `buil
 | RANGE | input | DVDD logic | 0 selects 20 MHz, 1 selects 5 MHz |
 | TRIM[4:0] | input | DVDD logic | cutoff trim, 16 is the nominal code, a higher code gives a lower cutoff |
 
-The passband gain is 0 dB and OUT sits at VN (about 0.72 V at tt) with no signal. With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.4 to 2.4 uA over the corners (startup bench).
+The passband gain is 0 dB and OUT sits at VN with no signal (0.72 V at tt in the stab bench, schematic). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.4 to 2.4 uA over the corners (startup bench).
 
 ## Blocks
 
