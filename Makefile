@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps response gmid unit signoff test crossings clean
+.PHONY: all deps response gmid unit signoff test clean
 
 all: response
 

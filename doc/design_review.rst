@@ -21,7 +21,7 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
      - Blocking
      - Node scaling. Core currents are x1/1.25, x2/2 and x3, and every integrator takes its inputs at half
        scale, so no core branch peaks above 1.04 x3 and no A side above 2.0 x3 in the passband.
-       C1, C2 and C3 are 1.265, 0.994 and 1.012 times Gm/wc.
+       C1, C2 and C3 are 1.265, 0.994 and 1.012 times Gm/wc. These ratios come from the ideal ladder equations.
      - ``thd`` prints THD of a full-scale tone at 0.93 of the ripple edge in both ranges and the peak
        current of each core and A-side branch. Rows ``dr_20m``, ``dr_5m``, ``power``.
    * - R2

@@ -15,7 +15,7 @@ The ladder is node-scaled. The core currents of the three integrators are x1/1.2
 
 ## Results
 
-The table gives every locked row from the whole `.ci/run` of 2026-12-23 on a clean clone (8 cores, 1204 s), with every block simulated as its schematic (kit junction areas and estimated wire loads, no layout extracted). Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models. Stretch rows, which gate nothing, stood at 1.21 dB and 1.15 dB of ripple (1.0 dB asked), and 40.9 dB and 35.3 dB of supply rejection (40 dB asked).
+The table gives every locked row from the whole `.ci/run` of 2026-12-23 on a clean clone (8 cores, 1204 s; a later whole run of the final tree gave the same figures in 1190 s), with every block simulated as its schematic (kit junction areas and estimated wire loads, no layout extracted). Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models. Stretch rows, which gate nothing, stood at 1.21 dB and 1.15 dB of ripple (1.0 dB asked), and 40.9 dB and 35.3 dB of supply rejection (40 dB asked).
 
 | row | limit | worst | at | range over the runs | status |
 |---|---|---|---|---|---|

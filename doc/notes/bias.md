@@ -8,10 +8,12 @@ The pull-up of ST is a 0.3 um wide PMOS of 100 um length. With ENB on the gate a
 
 ENH must swing to VDDA. Held 0.6 V below VDDA at 85 C, the clamps on PB and PC conduct and the outputs drop by 14 %.
 
-Under the kit's mismatch models the cutoff spread from -36 % to +18 % at tt over eight seeds, which is beyond the trim span. The bias cell set this spread. Its core pair was a single 0.86 um finger against four of them, and the ratio of 1 to 4 left 73 mV across the resistor, so the threshold mismatch of the pair moved IBR between 4.7 and 12.3 uA. XMNA is now eight 1.75 um fingers of the integrator NMOS at 40 uA, which is the integrators' own density, and the PMOS mirror feeds XMNB a quarter of that current. XMNB has 64 fingers and so runs at a density 32 times lower, and the resistor carries 175 mV. The sigma of IBR over the same eight seeds fell from 24 % to 3.1 % in the cell alone, and Gm of the whole filter now spreads from -4.8 % to +6.7 %. The cell draws 85 uA at tt.
+Under the kit's mismatch models the cutoff spread from -36 % to +18 % at tt over eight seeds, which is beyond the trim span. The bias cell set this spread. Its core pair was a single 0.86 um finger against four of them, and the ratio of 1 to 4 left 73 mV across the resistor, so the threshold mismatch of the pair moved IBR between 4.7 and 12.3 uA. XMNA is now eight 1.75 um fingers of the integrator NMOS at 40 uA, which is the integrators' own density, and the PMOS mirror feeds XMNB a quarter of that current. XMNB has 64 fingers and so runs at a density 32 times lower, and the resistor carries 175 mV. The sigma of IBR over the same eight seeds fell from 24 % to 3.1 % in the cell alone, and Gm of the whole filter now spreads from -4.8 % to +6.7 % (a one-off operating-point run of the whole filter at tt over the same seeds, not kept as a bench). The cell draws 85 uA at tt.
 
 XMNB sits with its bulk on its source in an isolated p-well. With its bulk on VSSA the body effect took a quarter of the voltage across the resistor and put the slope factor into gm times R, which then spread by 2.9 % either way over the four corners instead of 1.7 %.
 
 The larger core broke the start-up. XMPA has sixteen fingers against the single finger of XMPN, so NB rose long before NC. The kick ended as soon as XMSD saw NB, and the core stayed near zero with NB close to VDDA and both NMOS cascodes off. XMSN, a follower from ST, now lifts NC during the kick, so the cascodes conduct before XMSD on NB can end it.
 
 Gating XMSD from NC instead made the operating point of the whole filter fail at ss_cold with a singular matrix in the bias resistor, and the cell alone failed the same way from 2.8 to 3.0 V, since the kick then shut itself off through XMSK, PB, XMPN and NC without the core having to conduct. With XMSD on NB and XMSN lifting NC, the cell and the whole filter converge from scratch at all four corners.
+
+Every figure in this note is from schematic runs with the kit's junction areas and estimated wire loads, in the decks named here and in benches/blocks/bias_op.sp.
