@@ -1,7 +1,11 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSING_CORNERS := ff_hot ff_wcs ss_bcs_hot
+CROSSING_BENCHES := func stab startup power
+CROSSING_SAMPLED := ac trim
+CROSSING_BLOCKS := bias_op lshift_tran vtoi_dc itov_ac ladder_ac
 
-.PHONY: all deps response gmid unit signoff test clean
+.PHONY: all deps response plots gmid unit signoff test crossings clean
 
 all: response
 
@@ -10,6 +14,10 @@ deps:
 
 response: deps
 	$(PYTHON) -m hoyladder.response --corner tt
+
+# refreshes the committed plot
+plots: deps
+	$(PYTHON) -m hoyladder.response --corner tt --plot doc/response.png
 
 gmid: deps
 	$(PYTHON) -m hoyladder.gmid
@@ -21,6 +29,25 @@ signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
+
+# outside CI: every crossing corner, whole-filter benches, the sampled ones with 8 samples, and each block's shortest deck
+crossings: deps
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E '^row |: ' build/crossings/$$bench.$$corner.log | grep -v '^search' | tail -n 4; \
+	  done; \
+	  for bench in $(CROSSING_SAMPLED); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 8 > build/crossings/$$bench.$$corner.mm.log 2>&1 || status=1; \
+	    grep -E '^row ' build/crossings/$$bench.$$corner.log build/crossings/$$bench.$$corner.mm.log; \
+	  done; \
+	  for deck in $(CROSSING_BLOCKS); do \
+	    $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out build/crossings/$$deck.$$corner \
+	      > build/crossings/$$deck.$$corner.log 2>&1 && echo "$$deck $$corner ran" || { echo "$$deck $$corner FAILED"; status=1; }; \
+	  done; \
+	done; exit $$status
 
 clean:
 	rm -rf build

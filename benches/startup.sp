@@ -42,6 +42,7 @@ end
 let s1 = settle1*1e6
 let s2 = settle2*1e6
 echo "settling from EN $&s1 us, from the VDDA ramp $&s2 us, out $&out1 V and $&out2 V"
+echo "out_q_v = $&out1"
 if settle1 > settle2
   let startup = s1
 else

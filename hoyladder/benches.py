@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import measure, rawfile, spice, trim
+from . import measure, noise, rawfile, spice, trim
 
 ROOT = spice.ROOT
 RANGES = {
@@ -17,6 +17,10 @@ RANGES = {
 }
 SEARCH = {"temp": 27, "vdd": 3.3, "dvdd": 1.2}
 FULL_SCALE_RMS = 0.5 / math.sqrt(2)
+
+# a full-scale 1 MHz tone counts as clipped beyond these
+FULL_SCALE_COMPRESSION_DB = 0.5
+FULL_SCALE_THD_DBC = -30.0
 
 SOURCES = """
 vvdda vdda_s 0 dc {vdd} ac {acsup}
@@ -61,7 +65,7 @@ class Bench:
             header,
             self.netlist,
             param_line,
-            ".include benches/fixture.inc",
+            fixture(self.netlist),
             SOURCES,
             ".control",
             "set noaskquit",
@@ -71,7 +75,7 @@ class Bench:
             "",
         ])
 
-    def simulate(self, body, params, conditions=None):
+    def simulate(self, body, params, conditions=None, repeated=False):
         self.runs += 1
         name = f"{self.name}{self.runs:02d}"
         raw = self.folder / f"{name}.raw"
@@ -79,7 +83,7 @@ class Bench:
         if raw.exists():
             raw.unlink()
         spice.run(self.deck(body, params, conditions), self.folder, name)
-        return rawfile.read(raw)
+        return rawfile.read(raw, repeated=repeated)
 
     def response(self, params, sweep, conditions=None, node="v(out)"):
         plots = self.simulate(f"ac {sweep}\nwrite RAW {node}", params, conditions)
@@ -115,6 +119,33 @@ class Bench:
             {"rng": spec["rng"], "code": code, "acin": 1},
             f"dec 40 {spec['target'] / 20:g} {spec['target'] * 4:g}", conditions)
         return measure.cutoff(freq, h, ref_freq=freq[0])
+
+
+UPPER_LEVELS = ["integ1", "integ2", "integ3", "itov", "hoyladder"]
+INCLUDE = re.compile(r"^\.include\s+cells/(\w+)\.spice\s*$", re.IGNORECASE)
+
+
+def defined(netlist):
+    return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
+
+
+def fixture(netlist):
+    """benches/fixture.inc with its cell includes, less those that the netlist defines (a drawn cell's extraction)."""
+    present = defined(netlist)
+    lines = []
+    for line in (ROOT / "benches" / "fixture.inc").read_text().splitlines():
+        match = INCLUDE.match(line.strip())
+        if match and match.group(1).lower() in present:
+            continue
+        lines.append(line.replace("cells/", f"{ROOT}/cells/") if match else line)
+    return "\n".join(lines)
+
+
+def levels(netlist):
+    """The whole hierarchy's text: the netlist, then each upper level that it does not define."""
+    present = defined(netlist)
+    return netlist + "".join(
+        (ROOT / "cells" / f"{name}.spice").read_text() for name in UPPER_LEVELS if name not in present)
 
 
 def figure(name, value):
@@ -179,38 +210,79 @@ def psrr_bench(bench):
         figure(f"psrr_{band}_db", measure.worst(figures, "min"))
 
 
-BRANCHES = {
-    f"integ{n} {side}": f"@n.xdut.xi{n}.xcore.{device}.nsg13_hv_nmos[ids]"
-    for n in (1, 2, 3) for side, device in (("A side", "xm1"), ("core", "xm7"))
-}
+def branches(netlist):
+    """NMOS current probes of the A side and the feedback pair of each integrator whose core is a schematic."""
+    cells = subcircuits(levels(netlist))
+    probes = {}
+    for number in (1, 2, 3):
+        if ("xcore", "integ") in cells.get(f"integ{number}", []):
+            for side, device in (("A side", "xm1"), ("core", "xm7")):
+                probes[f"integ{number} {side}"] = f"@n.xdut.xi{number}.xcore.{device}.nsg13_hv_nmos[ids]"
+    return probes
 
 
 def tone(bench, band, code, amplitude, frequency, periods, vcm=1.4, probes=()):
-    """Output of a differential tone (amplitude is the peak of INP - INN) after the filter has settled."""
+    """Output of a differential tone (amplitude is the peak of INP - INN) after the filter has settled.
+
+    Probed currents come back as (quiescent, waveform over the settled record).
+    """
     spec = RANGES[band]
     settle = 2e-6 if band == "20m" else 4e-6
     stop = settle + periods / frequency
     step = min(1e-9, 1 / frequency / 200)
     saved = " ".join(("v(out)",) + tuple(probes))
-    plots = bench.simulate(
-        f"save {saved}\ntran {step:g} {stop:g} 0 {step:g}\nwrite RAW {saved}",
-        {"rng": spec["rng"], "code": code, "amp": amplitude, "ftone": frequency, "vcm": vcm})
+    body = f"save {saved}\ntran {step:g} {stop:g} 0 {step:g}\nwrite RAW {saved}"
+    if probes:
+        body = f"save {saved}\nop\nwrite RAW {saved}\nset appendwrite\ntran {step:g} {stop:g} 0 {step:g}\nwrite RAW {saved}"
+    params = {"rng": spec["rng"], "code": code, "amp": amplitude, "ftone": frequency, "vcm": vcm}
+    # an operating point has no scale, so ngspice repeats its first vector as one
+    plots = bench.simulate(body, params, repeated=bool(probes))
     plot = rawfile.find(plots, "Transient Analysis")
     time = np.real(plot["time"])
     start = np.searchsorted(time, settle)
-    # ngspice writes a saved device current as i(@device[ids])
-    return time, np.real(plot["v(out)"]), {probe: np.real(plot[f"i({probe})"])[start:] for probe in probes}
+    currents = {}
+    if probes:
+        operating = rawfile.find(plots, "Operating Point")
+        # ngspice writes a saved device current as i(@device[ids])
+        currents = {probe: (float(np.real(operating[f"i({probe})"][0])), np.real(plot[f"i({probe})"])[start:])
+                    for probe in probes}
+    return time, np.real(plot["v(out)"]), currents
+
+
+def print_branches(label, probes, currents):
+    for name, probe in probes.items():
+        quiescent, current = currents[probe]
+        print(f"{label} {name} nmos current from {1e6 * current.min():.1f} to {1e6 * current.max():.1f} uA, "
+              f"quiescent {1e6 * quiescent:.1f} uA, peak {current.max() / quiescent:.2f} times quiescent")
 
 
 def thd_bench(bench):
+    probes = branches(bench.netlist)
+    if len(probes) < 6:
+        drawn = sorted({f"integ{n}" for n in (1, 2, 3)} - {name.split()[0] for name in probes})
+        print(f"branch currents are not probed in {', '.join(drawn)}, whose extracted netlist has no device names")
+
     code = bench.find_code("20m")
     values = []
+    amplitudes = []
     for vcm in (1.2, 1.6):
         time, out, _ = tone(bench, "20m", code, 0.25, 1e6, 4, vcm)
         value = measure.thd_dbc(time, out, 1e6, periods=4)
-        print(f"20m half-scale 1 MHz at common mode {vcm} V: THD {value:.2f} dBc, "
-              f"output amplitude {measure.amplitude(time, out, 1e6, periods=4):.4f} V")
+        amplitudes.append(measure.amplitude(time, out, 1e6, periods=4))
+        print(f"20m half-scale 1 MHz at common mode {vcm} V: THD {value:.2f} dBc, output amplitude {amplitudes[-1]:.4f} V")
         values.append(value)
+
+    # a die whose output offset clips a full-scale tone must fail here, in its mismatch sample too
+    time, out, currents = tone(bench, "20m", code, 0.5, 1e6, 4, probes=tuple(probes.values()))
+    full = measure.thd_dbc(time, out, 1e6, periods=4)
+    compression = 20 * math.log10(measure.amplitude(time, out, 1e6, periods=4) / (2 * min(amplitudes)))
+    low = float(np.min(out[np.searchsorted(time, 2e-6):]))
+    print(f"20m full-scale 1 MHz: THD {full:.2f} dBc, gain {compression:+.2f} dB against twice the half-scale tone, "
+          f"lowest OUT {low:.3f} V")
+    print_branches("20m full-scale 1 MHz", probes, currents)
+    if compression < -FULL_SCALE_COMPRESSION_DB or full > FULL_SCALE_THD_DBC:
+        raise measure.MeasurementError(
+            f"the full-scale 1 MHz tone is clipped ({compression:+.2f} dB, {full:.1f} dBc), so the die fails")
     figure("thd_dbc", measure.worst(values, "max"))
 
     # full scale at 0.93 of the ripple edge, where the scaled branches peak; nominal runs only, to save time
@@ -219,16 +291,14 @@ def thd_bench(bench):
         return
     for band, spec in RANGES.items():
         band_code = code if band == "20m" else bench.find_code(band)
-        time, out, currents = tone(bench, band, band_code, 0.5, spec["tone"], 12, probes=tuple(BRANCHES.values()))
-        print(f"{band} full-scale tone at {spec['tone'] / 1e6:.2f} MHz: THD "
-              f"{measure.thd_dbc(time, out, spec['tone'], periods=12):.2f} dBc, output amplitude "
+        time, out, currents = tone(bench, band, band_code, 0.5, spec["tone"], 12, probes=tuple(probes.values()))
+        edge_thd = measure.thd_dbc(time, out, spec["tone"], periods=12)
+        print(f"{band} full-scale tone at {spec['tone'] / 1e6:.2f} MHz: THD {edge_thd:.2f} dBc, output amplitude "
               f"{measure.amplitude(time, out, spec['tone'], periods=12):.4f} V")
-        for label, probe in BRANCHES.items():
-            current = currents[probe]
-            print(f"{band} {label} nmos current from {1e6 * current.min():.1f} to {1e6 * current.max():.1f} uA")
+        figure(f"thd_edge_{band}_dbc", edge_thd)
+        print_branches(f"{band} full-scale edge", probes, currents)
 
 
-UPPER_LEVELS = ["integ1", "integ2", "integ3", "itov", "hoyladder"]
 NOISY = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos", "rppd": "nr1", "rhigh": "nr1"}
 
 
@@ -261,9 +331,37 @@ def devices(cells, cell, path):
     return found
 
 
+def split_instances(cells):
+    """Instances of the ladder's upper levels that hold cells of their own: their noise is shown one level down."""
+    return tuple(instance for instance, model in cells.get("hoyladder", [])
+                 if model in UPPER_LEVELS and any(child in cells for _, child in cells.get(model, [])))
+
+
+def noise_table(band, blocks, totals):
+    """One line per block, largest first, in uV rms at OUT: flicker and white in each band."""
+    columns = [(edges, kind) for edges in totals for kind in ("flicker", "white")]
+    heading = "".join(f"{kind} {low / 1e6:g}-{high / 1e6:g} MHz".rjust(22) for (low, high), kind in columns)
+    print(f"{band} noise by block, uV rms at OUT:{heading}     all")
+    ranked = sorted(blocks.items(), key=lambda item: -sum(item[1].values()))
+    for name, values in ranked:
+        whole = sum(values.values())
+        if whole < 1e-12:
+            continue
+        cells = "".join(f"{1e6 * math.sqrt(values.get(column, 0.0)):22.1f}" for column in columns)
+        print(f"{band} noise {name:<22s}{cells}{1e6 * math.sqrt(whole):8.1f}")
+    flicker = sum(value for values in blocks.values() for (edges, kind), value in values.items() if kind == "flicker")
+    white = sum(value for values in blocks.values() for (edges, kind), value in values.items() if kind == "white")
+    print(f"{band} flicker {1e6 * math.sqrt(flicker):.1f} uV and white {1e6 * math.sqrt(white):.1f} uV rms in all")
+    shares = {name: sum(value for (edges, kind), value in values.items() if kind == "flicker")
+              for name, values in blocks.items()}
+    for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+        if flicker > 0 and share / flicker >= 0.01:
+            print(f"{band} flicker share {name} {100 * share / flicker:.1f} %")
+
+
 def noise_bench(bench):
-    text = bench.netlist + "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in UPPER_LEVELS)
-    found = devices(subcircuits(text), "hoyladder", "xdut")
+    cells = subcircuits(levels(bench.netlist))
+    found = devices(cells, "hoyladder", "xdut")
     groups = {
         "bank switches": [name for model, name in found if ".xbank." in name and model == "sg13_hv_nmos"
                           and name.rsplit(".", 2)[-2].startswith(("xms", "xmr", "xmt"))],
@@ -272,17 +370,25 @@ def noise_bench(bench):
     for label, names in groups.items():
         if not names:
             raise measure.MeasurementError(f"no {label} found in the netlist")
+    shown = split_instances(cells)
 
     for band, spec in RANGES.items():
         code = bench.find_code(band)
         listing = bench.folder / f"noise_{band}.txt"
+        # the sweep runs past the band so that its edge is interpolated, not the last point
         plots = bench.simulate(
-            f"noise v(out) vinp dec 20 1k {spec['stop']:g} 1\nsetplot noise2\nwrite RAW onoise_total\nprint all > {listing}",
-            {"rng": spec["rng"], "code": code})
-        total = float(np.real(rawfile.find(plots, "Integrated Noise")["v(onoise_total)"][0]))
-        if not total > 0:
-            raise measure.MeasurementError(f"integrated output noise is {total}")
-        print(f"{band} output noise {total * 1e6:.1f} uV rms from 1 kHz to {spec['stop'] / 1e6:g} MHz")
+            f"noise v(out) vinp dec 20 1k {1.4 * spec['stop']:g} 1\nsetplot noise1\nwrite RAW all\n"
+            f"setplot noise2\nprint all > {listing}",
+            {"rng": spec["rng"], "code": code}, repeated=True)
+        variables = rawfile.find(plots, "Noise Spectral Density Curves").variables
+        bands = [(1e3, 1e6), (1e6, spec["stop"])]
+        blocks, totals = noise.split(variables, bands, shown)
+        total = math.sqrt(sum(totals.values()))
+        print(f"{band} output noise {total * 1e6:.1f} uV rms from 1 kHz to {spec['stop'] / 1e6:g} MHz, "
+              f"{1e6 * math.sqrt(totals[bands[0]]):.1f} uV below 1 MHz")
+        figure(f"onoise_{band}_uv", total * 1e6)
+        figure(f"density_10k_{band}_nv", 1e9 * noise.density_at(variables, 10e3))
+        noise_table(band, blocks, totals)
         contributions = noise_listing(listing)
 
         # switches and poly resistors must add noise; a negative or undefined share voids the figure
@@ -296,6 +402,10 @@ def noise_bench(bench):
             largest = max(zip(values, names))
             print(f"{band} {label}: {len(values)} devices, integrated contributions as ngspice lists them"
                   f" from {min(values):.3g} to {largest[0]:.3g} V ({largest[1]})")
+        negative = [name for name, value in contributions.items()
+                    if name.startswith("onoise_total_") and not (math.isfinite(value) and value >= 0)]
+        if negative:
+            raise measure.MeasurementError(f"{len(negative)} noise contributions are negative or undefined, e.g. {negative[0]}")
         dynamic_range = 20 * math.log10(FULL_SCALE_RMS / total)
         print(f"{band} small-signal dynamic range {dynamic_range:.2f} dB")
 

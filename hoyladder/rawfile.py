@@ -31,8 +31,12 @@ class Plot:
 REQUIRED = ("plotname", "flags", "no. variables", "no. points")
 
 
-def read(path):
-    """Return every plot in the file, in file order."""
+def read(path, repeated=False):
+    """Return every plot in the file, in file order.
+
+    ngspice's noise spectrum names some parts twice (a PSP device's _flicker). With repeated, the second
+    one is kept as NAME#2 and the third as NAME#3; without it, a repeated name is an error.
+    """
     path = pathlib.Path(path)
     try:
         data = path.read_bytes()
@@ -44,7 +48,7 @@ def read(path):
     plots = []
     position = 0
     while data[position:].strip():
-        plot, position = _read_plot(data, position, path, len(plots))
+        plot, position = _read_plot(data, position, path, len(plots), repeated)
         plots.append(plot)
     return plots
 
@@ -65,7 +69,7 @@ def _line(data, position):
     return data[position:end], end + 1
 
 
-def _read_plot(data, position, path, number):
+def _read_plot(data, position, path, number, repeated):
     where = f"{path}: plot {number + 1}"
     fields = {}
     names = []
@@ -92,7 +96,7 @@ def _read_plot(data, position, path, number):
         key = key.strip().lower()
         if key == "variables":
             count = _count(fields, "no. variables", where)
-            names, kinds, position = _read_variables(data, position, value, count, where)
+            names, kinds, position = _read_variables(data, position, value, count, where, repeated)
             continue
         fields[key] = value.strip()
 
@@ -144,7 +148,7 @@ def _count(fields, key, where):
     return value
 
 
-def _read_variables(data, position, rest, count, where):
+def _read_variables(data, position, rest, count, where, repeated):
     lines = [rest] if rest.strip() else []
     while len(lines) < count:
         if position >= len(data):
@@ -163,7 +167,12 @@ def _read_variables(data, position, rest, count, where):
             raise RawFileError(f"{where}: garbled variable line {text.strip()[:60]!r}")
         name = parts[1].lower()
         if name in names:
-            raise RawFileError(f"{where}: variable {name} appears twice")
+            if not repeated:
+                raise RawFileError(f"{where}: variable {name} appears twice")
+            copy = 2
+            while f"{name}#{copy}" in names:
+                copy += 1
+            name = f"{name}#{copy}"
         names.append(name)
         kinds.append(parts[2].lower())
     return names, kinds, position

@@ -16,7 +16,7 @@ from . import benches, measure, spice
 def main(argv=None):
     parser = argparse.ArgumentParser(description="simulate the trimmed filter at one corner and plot |H|")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--plot", default=str(spice.ROOT / "doc" / "response.png"))
+    parser.add_argument("--plot", default=str(spice.ROOT / "build" / "response" / "response.png"))
     args = parser.parse_args(argv)
 
     corner = spice.corners()[args.corner]

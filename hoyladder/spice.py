@@ -9,6 +9,7 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hoyladder.limits.toml"
+CROSSINGS = ROOT / "benches" / "crossings.toml"
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
 
 SPICEINIT = """set num_threads=1
@@ -28,8 +29,12 @@ class SimulationError(RuntimeError):
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        return {corner["name"]: corner for corner in tomllib.load(handle)["corner"]}
+    """The locked corners, then the crossings that only `make crossings` runs."""
+    found = {}
+    for path in (LIMITS, CROSSINGS):
+        with open(path, "rb") as handle:
+            found.update({corner["name"]: corner for corner in tomllib.load(handle)["corner"]})
+    return found
 
 
 def header(corner):

@@ -70,3 +70,49 @@ def test_figure_prints_name_and_value(capsys):
     benches.figure("ripple_20m_db", 1.2345678)
     assert capsys.readouterr().out == "ripple_20m_db = 1.23457\n"
 
+
+
+def test_split_instances_are_upper_levels_with_cells_below():
+    text = """
+.subckt leaf A VSSA
+XM1 A A VSSA VSSA sg13_hv_nmos w=1u l=1u
+.ends leaf
+.subckt integ1 A VSSA
+Xcore A VSSA leaf
+.ends integ1
+.subckt integ2 A VSSA
+XM1 A A VSSA VSSA sg13_hv_nmos w=1u l=1u
+.ends integ2
+.subckt bias A VSSA
+Xres A VSSA leaf
+.ends bias
+.subckt hoyladder A VSSA
+Xi1 A VSSA integ1
+Xi2 A VSSA integ2
+Xbias A VSSA bias
+.ends hoyladder
+"""
+    assert benches.split_instances(benches.subcircuits(text)) == ("xi1",)
+
+
+def test_fixture_leaves_out_a_level_that_the_netlist_defines():
+    plain = benches.fixture("")
+    drawn = benches.fixture(".SUBCKT integ2 A2 B2\n.ends integ2\n")
+    assert "cells/integ2.spice" in plain and "cells/integ2.spice" not in drawn
+    assert "cells/integ1.spice" in drawn and "XDUT" in drawn
+
+
+def test_levels_takes_a_drawn_cell_from_the_netlist():
+    netlist = ".subckt integ2 A2 B2 B1 A3 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4\nXM1 A2 A2 VSSA VSSA sg13_hv_nmos\n.ends\n"
+    text = benches.levels(netlist)
+    assert text.lower().count(".subckt integ2 ") == 1
+    assert ".subckt integ1 " in text.lower() and ".subckt hoyladder " in text.lower()
+
+
+def test_branches_skip_a_drawn_integrator():
+    schematic = benches.branches((benches.ROOT / "cells" / "integ.spice").read_text())
+    assert len(schematic) == 6
+    assert schematic["integ2 A side"] == "@n.xdut.xi2.xcore.xm1.nsg13_hv_nmos[ids]"
+    drawn = benches.branches(".subckt integ2 A2 B2 B1 A3 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4\n"
+                             "XM1 A2 A2 VSSA VSSA sg13_hv_nmos w=1u l=1u\n.ends integ2\n")
+    assert sorted(drawn) == ["integ1 A side", "integ1 core", "integ3 A side", "integ3 core"]

@@ -139,3 +139,14 @@ def test_nan_in_data(tmp_path):
     damaged = data[:start] + np.array([math.nan]).tobytes() + data[start + 8:]
     with pytest.raises(RawFileError, match="not finite"):
         rawfile.read(write_copy(tmp_path, "nan.raw", damaged))
+
+
+def test_repeated_names_kept_apart_only_when_asked(tmp_path):
+    text = (BINARY.read_bytes().replace(b"\tv(in)\t", b"\tv(out)\t", 1))
+    path = tmp_path / "repeated.raw"
+    path.write_bytes(text)
+    with pytest.raises(RawFileError):
+        rawfile.read(path)
+    ac = rawfile.read(path, repeated=True)[0]
+    assert list(ac.variables) == ["frequency", "v(out)", "v(out)#2", "i(v1)"]
+    np.testing.assert_allclose(ac["v(out)#2"], 1 / (1 + 2j * math.pi * ac["frequency"] * TAU), rtol=1e-9)
