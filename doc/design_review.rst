@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. Each fault below was worked
 through a concrete case, and the plan was changed before any circuit was drawn. Cases R1 to R9 come from the
-first review and C1 to C5 from a second reading of the plan. The last column names the bench or run in this
+first review, C1 to C5 from a second reading of the plan, and D1 to D6 from a review of the revised
+operating point that the first circuit's figures led to. The last column names the bench or run in this
 project that covers the case. A case marked open is also listed in ``signoff/pending``.
 
 .. list-table::
@@ -98,3 +99,49 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
      - Serious
      - ``stab`` measures the loop with 1 pF and with wire only and reports the lower margin.
      - Row ``tia_pm``.
+   * - D1
+     - A class-AB ratio of 2 on the B side drives the A-side pairs, which carry the input and the output
+       together, to about 4 I0, where one device of the pair turns off.
+     - Serious
+     - Each integrator's A side has its own finger count, sized from its own measured peak at full scale near
+       the band edge and at the 1 MHz tone.
+     - ``thd`` prints every A side's and feedback pair's NMOS current against its quiescent current for the
+       full-scale 1 MHz tone and for full scale at 0.93 of the ripple edge in both ranges. Rows ``thd``,
+       ``dr_20m``, ``dr_5m``.
+   * - D2
+     - The power and noise budgets do not close together when only the integrators are changed.
+     - Serious
+     - The full scale was set from a table of current and output noise per block, and current was first taken
+       from itov's class-A output stage.
+     - ``doc/notes/noise.md`` holds the table and each attempt. ``noise`` prints the split by block at every
+       corner. Rows ``power``, ``dr_20m``, ``dr_5m``.
+   * - D3
+     - Flicker noise alone is about 0.8 mV rms in the 20 MHz range, more than the noise allowed in all, and
+       stronger inversion does not lower it.
+     - Serious
+     - Flicker was split by device first. Gates on node B (feedback pair, B diode and copies) are long, and
+       gates on node A stay short.
+     - ``noise`` prints the output density at 10 kHz, the flicker share of each block and the flicker and
+       white parts by band. Rows ``dr_20m``, ``dr_5m``.
+   * - D4
+     - Long current sources at low gm/ID do not fit vtoi's tails at the ends of the input common mode.
+     - Serious
+     - See ``doc/notes/vtoi.md``.
+     - ``func``, ``thd`` and ``psrr`` at 1.2 V and 1.6 V of common mode, and ``make crossings``.
+   * - D5
+     - Stronger inversion at the same current and length does not lower mismatch, and the node-A pole falls
+       near 1 GHz.
+     - Serious
+     - A small rppd in series with each bank puts a zero against the node-A lag, and the pairs that set T
+       have longer gates.
+     - ``stab`` prints T of every schematic integrator, in the mismatch samples of ``tia_pm_mm`` too. Rows
+       ``ripple_20m``, ``ripple_20m_mm``, ``fc_5m_mm``.
+   * - D6
+     - OUT's quiescent level spreads with a sigma of 71 to 86 mV over the mismatch samples, so a 3-sigma die
+       clips the bottom of its full-scale swing.
+     - Serious
+     - The offset current at S is brought down with the matching work of D5 (longer gates on node B and in
+       the copies).
+     - ``startup`` prints OUT's quiescent level (``out_q_v``) in every sample of ``startup_mm``. ``thd`` runs
+       a full-scale 1 MHz tone in every sample of ``thd_mm`` and fails the die when that tone is compressed by
+       more than 0.5 dB or its THD is above -30 dBc.

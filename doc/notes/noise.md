@@ -1,9 +1,26 @@
 # Dynamic range
 
-The dynamic range rows are not met. The noise bench gave 46.2 to 49.3 dB in the 20 MHz range and 48.8 to 52.9 dB in the 5 MHz range over the four corners, against 54 dB (schematic, before the bias cell was resized for matching; the current figures are in the README's table).
+## Method
 
-The output noise spectrum at tt in the 20 MHz range (a .noise run of the whole filter at code 16) has a flicker part that falls from 450 nV/rtHz at 400 kHz to a floor of about 220 nV/rtHz at 10 MHz, with a peak of 280 nV/rtHz at the band edge. Integrated from 1 kHz, 0.66 mV of the 1.41 mV total has accumulated by 1 MHz. Referred to the summing node through Rf, the white floor is about 20 pA/rtHz. Of this, the ladder's integrators give about 13 pA/rtHz (the plan's estimate of 12 times 4kT gamma Gm), vtoi about 10 pA/rtHz from its current sources, and the output copy and itov about 4 pA/rtHz each. The plan's budget counted the integrators alone.
+The noise bench writes the whole output spectrum of a .noise run with every device's parts (for a PSP device its drain, gate, flicker, bulk and resistance noise, the flicker part twice) and integrates each part from 1 kHz to 1 MHz and from 1 MHz to three times the cutoff. The powers of the parts add up to the total output noise within 0.1 % in every run so far, and the bench refuses the split beyond 1 %. ngspice's own integrated figure for a device (its total) does not add up in this kit: the output copy of integ3 alone was listed at 9 mV against a total of 1.66 mV, so those totals are used only to check that no switch or resistor gives a negative or undefined contribution. Flicker is the devices' flicker part, and white is every other part.
 
-Removing the flicker part entirely would gain about 1 dB in the 20 MHz range and 2.5 dB in the 5 MHz range, so larger core devices alone do not close the gap. The remaining 5 to 7 dB needs either more full-scale current for the same noise (more power, against 3.9 mW of the 5 mW allowed), integrator devices at lower gm/ID (less noise current for the same signal current, against the headroom at ss_cold), or a quieter input stage. No attempt on this row has been recorded yet.
+Block currents come from an operating point of the whole filter at tt, code 16: the sum of the drain currents of the devices whose source or drain is on VDDA, or on VINT inside the integrators. The integrators' share is counted in the integrators, and the rail line holds the rail's own current. The lines add up to the VDDA current.
 
-ngspice's per-device integrated noise figures (the pts_per_summary listing) do not add up to its total for these OSDI devices, so the split above comes from the spectrum and hand estimates, not from that listing. The noise bench uses the listing only to check that no bank switch or poly resistor has a negative or undefined contribution.
+## First circuit
+
+The table is the first circuit (commit a8aabea), schematic, from `signoff sim signoff/hoyladder.toml noise --corner ss_hot` with the bench's own trim code, and the currents from the operating point at tt. Noise is in uV rms at OUT, 20 MHz range, 1 kHz to 60 MHz.
+
+| block | current at tt (uA) | flicker below 1 MHz | white below 1 MHz | flicker above 1 MHz | white above 1 MHz | all |
+|---|---|---|---|---|---|---|
+| integ1 core | 216 with its copies | 312 | 100 | 195 | 434 | 578 |
+| integ2 core | 248 with its copies | 336 | 108 | 283 | 795 | 915 |
+| integ3 core | 253 with its copies | 330 | 106 | 213 | 604 | 728 |
+| copies, all seven | in the integrators | 378 | 120 | 267 | 741 | 882 |
+| vtoi | 133 | 304 | 128 | 193 | 556 | 675 |
+| itov amplifier | 179 | 103 | 32 | 79 | 329 | 355 |
+| itov Rf | | 0 | 16 | 0 | 116 | 117 |
+| rail | 91 | 44 | 20 | 70 | 186 | 204 |
+| bias | 85 | 19 | 25 | 13 | 106 | 111 |
+| total | 1206 (3.98 mW) | 796 below 1 MHz | | | | 1769 |
+
+The dynamic range was 46.0 dB in the 20 MHz range and 49.4 dB in the 5 MHz range at ss_hot (1195 uV). Flicker was 922 uV of the 1769 uV, and the integrator cores carried 56 % of it. In the 5 MHz range the rail (298 uV) and the bias cell (242 uV) weigh more than in the 20 MHz range, probably because the half of each bank that returns to VINT carries VINT's noise into node B, where the longer integration of the 5 MHz range weighs it more.
