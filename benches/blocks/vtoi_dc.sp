@@ -26,7 +26,7 @@ VOUT a iout dc 0
 XDUT vdda_cell 0 inp inn ib iout vtoi
 
 .control
-save i(vout) i(vidd) v(vd) v(vdda) v(xdut.xp) v(xdut.xn)
+save i(vout) i(vidd) v(vd) v(vdda) v(xdut.m) @n.xdut.xm2p.nsg13_hv_nmos[ids] @n.xdut.xm2n.nsg13_hv_nmos[ids]
 
 * common mode 1.2 v, vd from -0.6 to 0.6 v in 10 mv steps
 alter vcm dc = 1.2
@@ -40,15 +40,18 @@ let gfs = (iv[110] - iv[10]) / 1.0
 let dev = abs(iv[10,110] - gfs * vx[10,110] - iv[60])
 let lin = 100 * vecmax(dev) / (gfs * 0.5)
 let idd = i(vidd)[60] * 1e6
-let room = v(vdda) - v(xdut.xp)
-let roomn = v(vdda) - v(xdut.xn)
-let tailroom = min(room[110], roomn[10])
+let tailroom = vecmin(v(vdda) - v(xdut.m))
+let corep = @n.xdut.xm2p.nsg13_hv_nmos[ids]
+let coren = @n.xdut.xm2n.nsg13_hv_nmos[ids]
+let coremin = min(vecmin(corep[10,110]), vecmin(coren[10,110])) * 1e6
+let coremax = max(vecmax(corep[10,110]), vecmax(coren[10,110])) * 1e6
 echo "vtoi_gv_1v2_us = $&gv"
 echo "vtoi_i100mv_1v2_ua = $&i100"
 echo "vtoi_offset_1v2_ua = $&offset"
 echo "vtoi_lin_1v2_pct = $&lin"
 echo "vtoi_idd_1v2_ua = $&idd"
 echo "vtoi_tail_vsd_1v2_v = $&tailroom"
+echo "vtoi_core_1v2_ua = $&coremin to $&coremax"
 
 * common mode 1.6 v, vd from -0.6 to 0.6 v in 10 mv steps
 alter vcm dc = 1.6
@@ -62,14 +65,17 @@ let gfs = (iv[110] - iv[10]) / 1.0
 let dev = abs(iv[10,110] - gfs * vx[10,110] - iv[60])
 let lin = 100 * vecmax(dev) / (gfs * 0.5)
 let idd = i(vidd)[60] * 1e6
-let room = v(vdda) - v(xdut.xp)
-let roomn = v(vdda) - v(xdut.xn)
-let tailroom = min(room[110], roomn[10])
+let tailroom = vecmin(v(vdda) - v(xdut.m))
+let corep = @n.xdut.xm2p.nsg13_hv_nmos[ids]
+let coren = @n.xdut.xm2n.nsg13_hv_nmos[ids]
+let coremin = min(vecmin(corep[10,110]), vecmin(coren[10,110])) * 1e6
+let coremax = max(vecmax(corep[10,110]), vecmax(coren[10,110])) * 1e6
 echo "vtoi_gv_1v6_us = $&gv"
 echo "vtoi_i100mv_1v6_ua = $&i100"
 echo "vtoi_offset_1v6_ua = $&offset"
 echo "vtoi_lin_1v6_pct = $&lin"
 echo "vtoi_idd_1v6_ua = $&idd"
 echo "vtoi_tail_vsd_1v6_v = $&tailroom"
+echo "vtoi_core_1v6_ua = $&coremin to $&coremax"
 .endc
 .end
