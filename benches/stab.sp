@@ -1,13 +1,12 @@
 itov amplifier loop stability
 
-* amplifier with rf and cf as in itov, the copy pair on s, vn through 3k,
+* amplifier with itov's own feedback network, the copy pair on s, vn through 3k,
 * and a voltage probe and a current probe between s and the amplifier's inm
 .subckt stab_loop vdda vn_src out s vinj=0 iinj=0
 IIB vdda ib dc 10u
 RVN vn_src vn 3k
-XAMP vdda 0 vn inm out ib tia_amp
-XRF out s 0 rppd w=0.5u l=21.5u b=0
-XCF out s cap_cmim w=4.1u l=4.1u
+XAMP vdda 0 vn inm out ib vdda 0 tia_amp
+XFB out s 0 itov_fb
 XWO out 0 cparasitic c=50f
 VPR inm s dc 0 ac {vinj}
 IPR 0 inm dc 0 ac {iinj}

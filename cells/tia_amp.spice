@@ -1,47 +1,69 @@
-.subckt tia_amp VDDA VSSA INP INM OUT IB
+.subckt tia_amp VDDA VSSA INP INM OUT IB ENH ENB
 
 * bias
-XMB0 IB IB VSSA VSSA sg13_hv_nmos w=10u l=1u ng=2 $ 10u from ib, gm/id 12, reference diode
-XMB1 BP0 IB VSSA VSSA sg13_hv_nmos w=4.2u l=1u $ 5u, feeds the pmos reference
-XMB2 BC IB VSSA VSSA sg13_hv_nmos w=2.5u l=1u $ 3u, feeds the cascode gate diode
-XMPB BPS BP0 VDDA VDDA sg13_hv_pmos w=2.5u l=0.45u $ 5u, gm/id 8, reference for every pmos source, strong inversion for matching
-XMPBC BP0 BC BPS VDDA sg13_hv_pmos w=2.5u l=0.45u $ 5u, holds the reference at the sources' drain voltage
-XMPC BC BC VDDA VDDA sg13_hv_pmos w=0.5u l=2u $ 3u, gm/id 2, weak diode sets the cascode gates
-XMPV VCS BP0 VDDA VDDA sg13_hv_pmos w=2.5u l=0.45u $ 5u, feeds the nmos cascode gate
-XMPVC VCN BC VCS VDDA sg13_hv_pmos w=2.5u l=0.45u $ 5u, cascode for supply rejection
-XMNV1 VCN VCN VCM VSSA sg13_hv_nmos w=3u l=0.45u $ 5u, gm/id 16, near the density of the mirror cascodes
-XMNV2 VCM VCN VSSA VSSA sg13_hv_nmos w=0.5u l=2u $ 5u, triode, sets the mirror drains near 0.43 v
+XMB0 IB IB VSSA VSSA sg13_hv_nmos w=10u l=2u ng=5 $ 10u from ib, gm/id 7, 2u a finger
+XMB1 BP0 IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=2 $ 4u, feeds the pmos reference
+XMPB BP0 BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4u, gm/id 10, pmos reference, 2u a finger
+XMPV VCN BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4u, feeds the nmos cascode gate
+XMNV1 VCN VCN VCM VSSA sg13_hv_nmos w=1.5u l=0.45u $ 4u, gm/id 14, near the density of the mirror cascodes
+XMNV2 VCM VCN VSSA VSSA sg13_hv_nmos w=0.5u l=2u $ 4u, triode, sets the mirror drains near 0.45 v
 
 * input stage
-XMT TS BP0 VDDA VDDA sg13_hv_pmos w=12.5u l=0.45u ng=5 $ 25u, gm/id 8, tail
-XMTC TAIL BC TS VDDA sg13_hv_pmos w=12.5u l=0.45u ng=5 $ 25u, tail cascode for supply rejection
-XM1A X1 INP TAIL TAIL sg13_hv_pmos w=10u l=0.45u ng=2 $ 12.5u, gm/id 9, small to keep the summing node capacitance low
-XM1B XD INM TAIL TAIL sg13_hv_pmos w=10u l=0.45u ng=2 $ 12.5u, matches m1a
-XM4B XD VCN CB VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 12.5u, gm/id 16, mirror cascode
-XM4A X1 VCN CA VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 12.5u, gm/id 16, cascode, its source takes the compensation current
-XM3B CB XD VSSA VSSA sg13_hv_nmos w=4u l=0.45u $ 12.5u, gm/id 12, low-voltage cascode mirror input
-XM3A CA XD VSSA VSSA sg13_hv_nmos w=4u l=0.45u $ 12.5u, mirror output
+XMT TAIL BP0 VDDA VDDA sg13_hv_pmos w=80u l=1u ng=20 $ 40u, gm/id 10, its noise and ripple are common mode
+XM1A GN INP TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 20u, gm/id 12, sets the input noise
+XM1B XD INM TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 20u, matches xm1a
+XM4B XD VCN CB VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 20u, gm/id 13, mirror cascode
+XM4A GN VCN CA VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 20u, cascode, its source takes the compensation current
+XM3B CB XD VSSA VSSA sg13_hv_nmos w=8u l=2u ng=2 $ 20u, gm/id 8, long for flicker, low-voltage cascode mirror input
+XM3A CA XD VSSA VSSA sg13_hv_nmos w=8u l=2u ng=2 $ 20u, mirror output
+
+* class-ab control, a floating source between the output gates
+XMIA GP BP0 VDDA VDDA sg13_hv_pmos w=16u l=1u ng=4 $ 8u into gp, four reference fingers
+XMIB GN IB VSSA VSSA sg13_hv_nmos w=8u l=2u ng=4 $ 8u out of gn, four reference fingers
+XMAN GP VBN GN VSSA sg13_hv_nmos w=2u l=0.45u $ 4u at rest, half of the floating current
+XMAP GN VBP GP VDDA sg13_hv_pmos w=6u l=0.45u $ 4u at rest, other half
+XCAB GP GN cap_cmim w=8u l=8u $ 100f, moves both gates together above the floating source's pole
+
+* translinear references, one output finger under a replica of xman and of xmap
+XMSN VBN BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4u into the nmos stack
+XMRN2 VBN VBN NR VSSA sg13_hv_nmos w=2u l=0.45u $ 4u, replica of xman
+XMRN1 NR NR VSSA VSSA sg13_hv_nmos w=5u l=0.45u $ 4u, one finger of xm5, so xm5 idles at 48u
+XMSP VBP IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=2 $ 4u out of the pmos stack
+XMRP2 VBP VBP PR VDDA sg13_hv_pmos w=6u l=0.45u $ 4u, replica of xmap
+XMRP1 PR PR VDDA VDDA sg13_hv_pmos w=5u l=0.45u $ 4u, one finger of xm6, so xm6 idles at 48u
 
 * output stage
-XM5 OUT X1 VSSA VSSA sg13_hv_nmos w=48u l=0.45u ng=12 $ 140u, gm/id 12, output device, swings 95u to 185u
-XM6 OS BP0 VDDA VDDA sg13_hv_pmos w=70u l=0.45u ng=28 $ 140u, gm/id 8, output source
-XM6C OUT BC OS VDDA sg13_hv_pmos w=70u l=0.45u ng=28 $ 140u, output source cascode
+XM5 OUT GN VSSA VSSA sg13_hv_nmos w=60u l=0.45u ng=12 $ 48u at rest, sinks 150u at 0.2 v
+XM6 OUT GP VDDA VDDA sg13_hv_pmos w=60u l=0.45u ng=12 $ 48u at rest, sources 150u
+
+* bias decoupling, the cascode gate and the references otherwise add noise above 1 mhz
+XCVN VCN VSSA cap_cmim w=14u l=14u $ 300f
+XCBP BP0 VDDA cap_cmim w=14u l=14u $ 300f
+XCIB IB VSSA cap_cmim w=14u l=14u $ 300f
 
 * compensation into the cascode source
-XCC CA OUT cap_cmim w=10u l=10u $ 150f, sets the unity-gain frequency with the pair gm
+XCC CA OUT cap_cmim w=14u l=14u $ 300f
+
+* off state
+* every gate is driven to its off rail, or the floating source carries current from gp into the input pair
+XMOFF GP ENH VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ off in operation, xm6 off
+XMOFB BP0 ENH VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ off in operation, pmos sources off
+XMOFP VBP ENH VDDA VDDA sg13_hv_pmos w=1u l=0.45u $ off in operation, xmap off
+XMOFN VBN ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u $ off in operation, xman off
+XMOFG GN ENB VSSA VSSA sg13_hv_nmos w=1u l=0.45u $ off in operation, xm5 off
 
 * wire loads
 XW1 BP0 VSSA cparasitic c=5f
-XW2 BC VSSA cparasitic c=5f
-XW3 BPS VSSA cparasitic c=1f
-XW4 TS VSSA cparasitic c=1f
-XW5 TAIL VSSA cparasitic c=3f
-XW6 X1 VSSA cparasitic c=4f
+XW2 VCN VSSA cparasitic c=3f
+XW3 VCM VSSA cparasitic c=1f
+XW4 TAIL VSSA cparasitic c=3f
+XW5 GN VSSA cparasitic c=4f
+XW6 GP VSSA cparasitic c=4f
 XW7 XD VSSA cparasitic c=2f
-XW8 OS VSSA cparasitic c=2f
-XW9 CA VSSA cparasitic c=2f
-XW10 CB VSSA cparasitic c=1f
-XW11 VCN VSSA cparasitic c=3f
-XW12 VCM VSSA cparasitic c=1f
-XW13 VCS VSSA cparasitic c=1f
+XW8 CA VSSA cparasitic c=2f
+XW9 CB VSSA cparasitic c=1f
+XW10 VBN VSSA cparasitic c=2f
+XW11 VBP VSSA cparasitic c=2f
+XW12 NR VSSA cparasitic c=1f
+XW13 PR VSSA cparasitic c=1f
 .ends tia_amp
