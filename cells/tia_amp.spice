@@ -1,40 +1,40 @@
 .subckt tia_amp VDDA VSSA INP INM OUT IB ENH ENB
 
 * bias
-XMB0 IB IB VSSA VSSA sg13_hv_nmos w=10u l=2u ng=5 $ 10u from ib, gm/id 7, 2u a finger
-XMB1 BP0 IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=2 $ 4u, feeds the pmos reference
-XMPB BP0 BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4u, gm/id 10, pmos reference, 2u a finger
-XMPV VCN BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4u, feeds the nmos cascode gate
-XMNV1 VCN VCN VCM VSSA sg13_hv_nmos w=1.5u l=0.45u $ 4u, gm/id 14, near the density of the mirror cascodes
-XMNV2 VCM VCN VSSA VSSA sg13_hv_nmos w=0.5u l=2u $ 4u, triode, sets the mirror drains near 0.45 v
+XMB0 IB IB VSSA VSSA sg13_hv_nmos w=10u l=2u ng=5 $ 10u from ib, gm/id 9, 2u a finger
+XMB1 BP0 IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=2 $ 4.3u, feeds the pmos reference
+XMPB BP0 BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4.3u, gm/id 9, pmos reference, about 2u a finger
+XMPV VCN BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4.3u, feeds the nmos cascode gate
+XMNV1 VCN VCN VCM VSSA sg13_hv_nmos w=1.5u l=0.45u $ 4.3u, gm/id 13, near the density of the mirror cascodes
+XMNV2 VCM VCN VSSA VSSA sg13_hv_nmos w=0.5u l=2u $ 4.3u, triode, sets the mirror drains near 0.36 v
 
 * input stage
-XMT TAIL BP0 VDDA VDDA sg13_hv_pmos w=80u l=1u ng=20 $ 40u, gm/id 10, its noise and ripple are common mode
-XM1A GN INP TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 20u, gm/id 12, sets the input noise
-XM1B XD INM TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 20u, matches xm1a
-XM4B XD VCN CB VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 20u, gm/id 13, mirror cascode
-XM4A GN VCN CA VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 20u, cascode, its source takes the compensation current
-XM3B CB XD VSSA VSSA sg13_hv_nmos w=8u l=2u ng=2 $ 20u, gm/id 8, long for flicker, low-voltage cascode mirror input
-XM3A CA XD VSSA VSSA sg13_hv_nmos w=8u l=2u ng=2 $ 20u, mirror output
+XMT TAIL BP0 VDDA VDDA sg13_hv_pmos w=80u l=1u ng=20 $ 43u, gm/id 9, its noise and ripple are common mode
+XM1A GN INP TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 21u, gm/id 11, sets the input noise
+XM1B XD INM TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 21u, matches xm1a
+XM4B XD VCN CB VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 22u, gm/id 13, mirror cascode
+XM4A GN VCN CA VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 22u, cascode, its source takes the compensation current
+XM3B CB XD VSSA VSSA sg13_hv_nmos w=8u l=2u ng=2 $ 22u, gm/id 6, long for flicker, low-voltage cascode mirror input
+XM3A CA XD VSSA VSSA sg13_hv_nmos w=8u l=2u ng=2 $ 22u, mirror output
 
 * class-ab control, a floating source between the output gates
-XMIA GP BP0 VDDA VDDA sg13_hv_pmos w=16u l=1u ng=4 $ 8u into gp, four reference fingers
-XMIB GN IB VSSA VSSA sg13_hv_nmos w=8u l=2u ng=4 $ 8u out of gn, four reference fingers
-XMAN GP VBN GN VSSA sg13_hv_nmos w=2u l=0.45u $ 4u at rest, half of the floating current
-XMAP GN VBP GP VDDA sg13_hv_pmos w=6u l=0.45u $ 4u at rest, other half
+XMIA GP BP0 VDDA VDDA sg13_hv_pmos w=16u l=1u ng=4 $ 8.6u into gp, gm/id 9, four reference fingers
+XMIB GN IB VSSA VSSA sg13_hv_nmos w=8u l=2u ng=4 $ 7.9u out of gn, gm/id 9, four reference fingers
+XMAN GP VBN GN VSSA sg13_hv_nmos w=2u l=0.45u $ 5.2u at rest, gm/id 14, part of the floating current
+XMAP GN VBP GP VDDA sg13_hv_pmos w=6u l=0.45u $ 3.3u at rest, gm/id 13, the rest
 XCAB GP GN cap_cmim w=8u l=8u $ 100f, moves both gates together above the floating source's pole
 
 * translinear references, one output finger under a replica of xman and of xmap
-XMSN VBN BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4u into the nmos stack
-XMRN2 VBN VBN NR VSSA sg13_hv_nmos w=2u l=0.45u $ 4u, replica of xman
-XMRN1 NR NR VSSA VSSA sg13_hv_nmos w=5u l=0.45u $ 4u, one finger of xm5, so xm5 idles at 48u
-XMSP VBP IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=2 $ 4u out of the pmos stack
-XMRP2 VBP VBP PR VDDA sg13_hv_pmos w=6u l=0.45u $ 4u, replica of xmap
-XMRP1 PR PR VDDA VDDA sg13_hv_pmos w=5u l=0.45u $ 4u, one finger of xm6, so xm6 idles at 48u
+XMSN VBN BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4.3u into the nmos stack
+XMRN2 VBN VBN NR VSSA sg13_hv_nmos w=2u l=0.45u $ 4.3u, replica of xman
+XMRN1 NR NR VSSA VSSA sg13_hv_nmos w=5u l=0.45u $ 4.3u, one finger of xm5, which idles at 67u
+XMSP VBP IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=2 $ 4.1u out of the pmos stack
+XMRP2 VBP VBP PR VDDA sg13_hv_pmos w=6u l=0.45u $ 4.1u, replica of xmap
+XMRP1 PR PR VDDA VDDA sg13_hv_pmos w=5u l=0.45u $ 4.1u, one finger of xm6, which idles at 67u
 
 * output stage
-XM5 OUT GN VSSA VSSA sg13_hv_nmos w=60u l=0.45u ng=12 $ 48u at rest, sinks 150u at 0.2 v
-XM6 OUT GP VDDA VDDA sg13_hv_pmos w=60u l=0.45u ng=12 $ 48u at rest, sources 150u
+XM5 OUT GN VSSA VSSA sg13_hv_nmos w=60u l=0.45u ng=12 $ 67u at rest, gm/id 17, sinks 150u with out at 0.2 v
+XM6 OUT GP VDDA VDDA sg13_hv_pmos w=60u l=0.45u ng=12 $ 67u at rest, gm/id 10, sources 150u
 
 * bias decoupling, the cascode gate and the references otherwise add noise above 1 mhz
 XCVN VCN VSSA cap_cmim w=14u l=14u $ 300f
@@ -42,7 +42,7 @@ XCBP BP0 VDDA cap_cmim w=14u l=14u $ 300f
 XCIB IB VSSA cap_cmim w=14u l=14u $ 300f
 
 * compensation into the cascode source
-XCC CA OUT cap_cmim w=14u l=14u $ 300f
+XCC CA OUT cap_cmim w=14u l=14u $ 300f, 56 degrees or more with 1 pf
 
 * off state
 * every gate is driven to its off rail, or the floating source carries current from gp into the input pair

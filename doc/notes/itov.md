@@ -1,7 +1,35 @@
 # I-to-V stage
 
-The amplifier was first a two-stage Miller design with a class-A output of 150 uA. With 1 pF on OUT its loop had 41 degrees of phase margin at 76 MHz, and the closed loop reached only 129 MHz with 3.4 dB of peaking. The output pole sat near 155 MHz, and the feedback network adds its own lag because Rf and the summing-node capacitance form a pole near 100 MHz. More output current was not available within 200 uA.
+itov holds the summing node S at VN and returns the ladder's output current through its feedback network (cells/itov_fb.spice), a 5.6 kOhm rppd unit with 52 fF across it, so OUT = VN - 5.6 kOhm x (current from integ3 into S) and full scale at OUT is VN plus or minus 0.5 V for 90 uA. The resistor is the vtoi degeneration unit, which keeps the passband gain at 0 dB over process. benches/stab.sp instantiates the same itov_fb cell, so a change of the network reaches the stability bench.
 
-The compensation capacitor now returns to the source of the cascode in the first stage's NMOS mirror instead of to the output stage's gate. This moves the output pole well above the loop's crossover at the same current. The input pair was made smaller to keep the summing-node capacitance low, and Cc = 150 fF with Cf = 26 fF gives 56 to 63 degrees with 1 pF and 69 to 76 degrees with wire only, with a closed-loop bandwidth of 153 to 217 MHz and at most 0.43 dB of peaking over the corners in benches/stab.sp.
+The amplifier (cells/tia_amp.spice) has a PMOS input pair of 20 uA a side into a cascoded NMOS mirror with 2 um mirror devices, and a class-AB output stage. The first stage output drives the NMOS output device directly (GN) and the PMOS output device (GP) through a floating source, XMAN and XMAP in parallel, which carries 8 uA from XMIA to XMIB. Their gates sit on translinear stacks built from one output finger under a replica of each floating device, so both output devices idle near 67 uA at tt and either can deliver 150 uA. XCAB ties the two gates together at high frequency. Miller compensation (300 fF) returns to the source of the mirror's output cascode. The cascode gate, the PMOS reference and IB are decoupled with 300 fF each, because their noise otherwise reaches the output above 1 MHz.
 
-These figures come from schematic runs of benches/stab.sp and benches/blocks/itov_ac.sp at the four corners.
+With ENH low, itov shunts IB and pulls OUT to VSSA, and every gate of the amplifier is driven to its off rail (ENH and ENB are both ports of tia_amp). Without that, GP at VDDA pushed GN up through XMAP and the input pair conducted.
+
+| figure | tt | ss_hot | ff_cold | ss_cold | deck |
+|---|---|---|---|---|---|
+| tia_pm_deg, 1 pF | 63.2 | 66.6 | 56.5 | 56.5 | stab.sp |
+| tia_pm_deg, wire only | 84.2 | 84.9 | 77.6 | 82.2 | stab.sp |
+| loop crossover, 1 pF (MHz) | 101 | 79 | 131 | 123 | stab.sp |
+| closed-loop bandwidth, 1 pF (MHz) | 184 | 161 | 209 | 208 | stab.sp |
+| closed-loop peaking (dB) | 0.93 | 0.65 | 1.24 | 1.75 | stab.sp |
+| transimpedance (kOhm) | 5.59 | 6.20 | 4.99 | 4.99 | itov_ac.sp |
+| phase at 20 MHz (deg) | -14.3 | -17.8 | -11.3 | -12.0 | itov_ac.sp |
+| quiescent VDDA current (uA) | 136 | 125 | 153 | 124 | itov_ac.sp |
+| S offset from VN (mV) | -4.7 | -4.4 | -5.1 | -3.7 | itov_ac.sp |
+| THD, 90 uA at 1 MHz, VN 0.75 V (dBc) | -77.0 | -75.1 | -78.9 | -76.6 | itov_tran.sp |
+| THD, 90 uA at 17 MHz, VN 0.7 V (dBc) | -50.8 | -47.4 | -55.5 | -50.7 | itov_tran.sp |
+| OUT with ENH low against 90 uA (mV) | 13 | 18 | 9 | 12 | itov_tran.sp |
+| VDDA current with ENH low (uA) | 0.0008 | 0.001 | 0.0008 | 0.0007 | itov_tran.sp |
+
+All figures are schematic. The phase at 20 MHz and the bandwidth with 1 pF are those of the first circuit at ss_hot (-17.9 degrees, 153 MHz). The S offset is systematic: XMIA delivers 8.6 uA and XMIB sinks 7.9 uA at tt, and the difference unbalances the input pair. The 17 MHz distortion is generated in itov and is not filtered by the ladder. At ss_hot the amplifier adds 171 uV rms and the feedback resistor 84 uV rms to the output noise of the whole filter in the 20 MHz range (88 and 42 uV in the 5 MHz range), from the noise table at code 16. The input pair leads, then the mirror and the floating-source currents.
+
+## Design failures
+
+The first amplifier was a two-stage Miller design with a class-A output of 150 uA. With 1 pF on OUT its loop had 41 degrees of phase margin at 76 MHz, and the closed loop reached only 129 MHz with 3.4 dB of peaking. The output pole sat near 155 MHz, and the feedback network adds its own lag because Rf and the summing-node capacitance form a pole near 100 MHz. Returning the compensation capacitor to the mirror cascode's source moved the output pole above crossover. That class-A stage spent 140 uA that bought no noise, and it is replaced by the class-AB stage above.
+
+With the class-AB stage and 200 fF of compensation, tia_pm_deg was 42.1 at tt (stab.sp). 300 fF gives 55 to 58 degrees before the decoupling capacitors and 56.5 to 66.6 after them.
+
+Before the bias nodes were decoupled, the amplifier added 236 uV rms to the whole filter's output noise at ss_hot (20 MHz range), of which 139 uV came from the device feeding the cascode gate stack and 81 uV from the stack's triode device. The decoupling brought it to 171 uV (noise table, schematic).
+
+With ENH low the amplifier first drew 5.2 uA at ff_cold (IB-off operating point, schematic), through GP, XMAP and the input pair as described above. With every gate driven off it draws under 1 nA. With 90 uA still flowing into S, the 4 um pull-down let OUT rise to 45 mV at ss_hot, so it was widened to 10 um (itov_tran.sp).
