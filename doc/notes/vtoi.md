@@ -37,4 +37,4 @@ The reference loop first held itself on with IB absent and drew 19 uA at its ope
 
 With 1 um cores and copies, a 40 um follower, 14 fF on each follower drain and a 1 um PMOS mirror whose cascodes shared its gate, the phase of Gv at 20 MHz was -11 to -17 degrees. At ss_hot the follower sources alone lagged 8 degrees and the mirrored half 14 degrees more than the direct half. The cores and copies went to 0.6 um, the drain capacitors were removed, the mirror moved to strong inversion at 0.45 um with its cascode gates on BPC, and XCD was added. The phase is now within 3.2 degrees (vtoi_ac.sp).
 
-THD at ss_hot reached -54.3 dBc at 1.6 V of common mode with the core drains at 0.47 V, mostly from the sinking copy, whose cascode and copy leave saturation at the peak current while node A is at its lowest. At 1.2 V of common mode and ss_hot the drain level gave -52.8 dBc at 0.39 V, -55.1 dBc at 0.47 V, -56.3 dBc at 0.55 V and -55.4 dBc at 0.68 V, so XMNV2 now holds them near 0.52 V (vtoi_thd.sp, schematic).
+THD at ss_hot reached -54.3 dBc at 1.6 V of common mode with the core drains at 0.47 V, mostly from the sinking copy, whose cascode and copy leave saturation at the peak current while node A is at its lowest. At 1.4 V of common mode and ss_hot the second harmonic of the output was -52.8 dBc with the drains at 0.39 V, -57.2 dBc at 0.47 V, -59.4 dBc at 0.56 V and -58.6 dBc at 0.68 V, so XMNV2 now holds them near 0.52 V (a copy of vtoi_thd.sp that also resolves the harmonics of each half, schematic).
