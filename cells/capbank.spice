@@ -1,20 +1,23 @@
-.subckt capbank TOP VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 c=10p cpar=0.6p
+.subckt capbank TOP VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 c=10p cpar=0.6p tau=0.2n
 * c is the total at TOP for code 16 in the 20 MHz range, cpar what the core, copies and wiring add there
 .param side_v = {sqrt(0.5*c/1.5e-3)}
 .param side_g = {sqrt((0.126*c - cpar)/1.5e-3)}
 .param side_u = {sqrt(0.0225*c/1.5e-3)}
 .param wsw = {4.2e7*0.0225*c}
 
+* series zero against the node-A pole of the core, tau over c ohms
+XRZ TOP TB VSSA rppd w={5.9e-4*c/tau} l=2u b=0    ; 20 to 30 ohm, tau of 0.2 ns at c against a node-A pole near 0.8 GHz, the 20 MHz range bank only
+
 * fixed part, split so that TOP follows the core's own level when VINT moves
-XCV TOP VINT cap_cmim w={side_v} l={side_v}    ; 0.5 c, the pmos share of the core gm
-XCG TOP VSSA cap_cmim w={side_g} l={side_g}    ; 0.126 c less the parasitics at TOP, so that code 16 sits at the nominal cutoff
+XCV TB VINT cap_cmim w={side_v} l={side_v}    ; 0.5 c, the pmos share of the core gm
+XCG TB VSSA cap_cmim w={side_g} l={side_g}    ; 0.126 c less the parasitics at TOP, so that code 16 sits at the nominal cutoff
 
 * trim units, bottom-plate switched
-XCU0 TOP U0 cap_cmim w={side_u} l={side_u}    ; 0.0225 c, one lsb, 15 lsb above code 16 give over 30 % of span
-XCU1 TOP U1 cap_cmim w={side_u*sqrt(2)} l={side_u*sqrt(2)}    ; 2 lsb
-XCU2 TOP U2 cap_cmim w={side_u*2} l={side_u*2}    ; 4 lsb
-XCU3 TOP U3 cap_cmim w={side_u*sqrt(8)} l={side_u*sqrt(8)}    ; 8 lsb
-XCU4 TOP U4 cap_cmim w={side_u*4} l={side_u*4}    ; 16 lsb
+XCU0 TB U0 cap_cmim w={side_u} l={side_u}    ; 0.0225 c, one lsb, 15 lsb above code 16 give over 30 % of span
+XCU1 TB U1 cap_cmim w={side_u*sqrt(2)} l={side_u*sqrt(2)}    ; 2 lsb
+XCU2 TB U2 cap_cmim w={side_u*2} l={side_u*2}    ; 4 lsb
+XCU3 TB U3 cap_cmim w={side_u*sqrt(8)} l={side_u*sqrt(8)}    ; 8 lsb
+XCU4 TB U4 cap_cmim w={side_u*4} l={side_u*4}    ; 16 lsb
 XMS0 U0 T0 VSSA VSSA sg13_hv_nmos w={wsw} l=0.45u ng={max(1, floor(wsw/10u))}    ; ron c 0.045 ns at ss_hot (190 ohm for a 10 um switch), under 0.05 ns
 XMS1 U1 T1 VSSA VSSA sg13_hv_nmos w={2*wsw} l=0.45u ng={max(1, floor(2*wsw/10u))}    ; scaled with its unit
 XMS2 U2 T2 VSSA VSSA sg13_hv_nmos w={4*wsw} l=0.45u ng={max(1, floor(4*wsw/10u))}    ; scaled with its unit

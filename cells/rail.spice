@@ -11,16 +11,16 @@ XMPS3 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
 XMPS4 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
 
 * replica of one integrator branch under a replica follower, both followers with their drains on VDDA
-XMF1 VDDA G VR VR sg13_hv_nmos w=14u l=0.45u ng=8    ; 42u, gm/id 12, bulk on source as in its isolated p-well
-XMR2 VN VN VR VR sg13_hv_pmos w=48u l=0.45u ng=8    ; 42u, same device as the core pmos
-XMR1 VN VN VSSA VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 42u, same device as the core nmos
+XMF1 VDDA G VR VR sg13_hv_nmos w=28u l=0.45u ng=16    ; 42u, gm/id 15, bulk on source as in its isolated p-well
+XMR2 VN VN VR VR sg13_hv_pmos w=42u l=0.8u ng=10    ; 42u, ten fingers of the b unit that sets Gm
+XMR1 VN VN VSSA VSSA sg13_hv_nmos w=17.5u l=1.2u ng=10    ; 42u, ten fingers of the b unit
 
 * G settles where the replica current equals the reference
-XMX GX VN VSSA VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 42u, copy of XMR1, closes the loop on G
-XMC G VR GX VSSA sg13_hv_nmos w=14u l=0.45u ng=8    ; 42u, cascode from VR holds XMX's drain near VN so it copies XMR1
+XMX GX VN VSSA VSSA sg13_hv_nmos w=17.5u l=1.2u ng=10    ; 42u, copy of XMR1, closes the loop on G
+XMC G VR GX VSSA sg13_hv_nmos w=17.5u l=1.2u ng=10    ; 42u, cascode from VR holds XMX's drain near VN so it copies XMR1
 
 * follower for every integrator branch
-XMF VDDA G VINT VINT sg13_hv_nmos w=252u l=0.45u ng=144    ; 760u, 18x XMF1 in its own finger for the 17.4 branch currents plus margin
+XMF VDDA G VINT VINT sg13_hv_nmos w=420u l=0.45u ng=240    ; 630u, 15x XMF1 in its own finger for the ladder's 15 replica currents
 
 * off state
 XMEN ENB ENH VSSA VSSA sg13_hv_nmos w=1u l=0.45u    ; static inverter

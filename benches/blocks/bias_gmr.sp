@@ -19,8 +19,8 @@ foreach t -40 27 85
   op
   let ibr_ua = 1e6*i(vmr)
   let gm_r_core = @n.xb.xmna.nsg13_hv_nmos[gm]*v(xb.rs)/@n.xb.xmnb.nsg13_hv_nmos[ids]
-  * xmna is 14 um wide
-  let core_ua_per_um = 1e6*@n.xb.xmna.nsg13_hv_nmos[ids]/14
+  * xmna is 17.5 um wide
+  let core_ua_per_um = 1e6*@n.xb.xmna.nsg13_hv_nmos[ids]/17.5
   echo "temp $t ibr_ua $&ibr_ua gm_r_core $&gm_r_core core_ua_per_um $&core_ua_per_um"
 end
 .endc
