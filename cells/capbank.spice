@@ -1,16 +1,17 @@
 .subckt capbank TOP VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 c=10p cpar=0.6p tau=0.2n
 * c is the total at TOP for code 16 in the 20 MHz range, cpar what the core, copies and wiring add there
-.param side_v = {sqrt(0.5*c/1.5e-3)}
-.param side_g = {sqrt((0.126*c - cpar)/1.5e-3)}
+.param side_v = {sqrt(0.44*c/1.5e-3)}
+.param side_g = {sqrt((0.186*c - cpar)/1.5e-3)}
 .param side_u = {sqrt(0.0225*c/1.5e-3)}
 .param wsw = {4.2e7*0.0225*c}
 
 * series zero against the node-A pole of the core, tau over c ohms
 XRZ TOP TB VSSA rppd w={5.9e-4*c/tau} l=2u b=0    ; 20 to 30 ohm, tau of 0.2 ns at c against a node-A pole near 0.8 GHz, the 20 MHz range bank only
 
-* fixed part, split so that TOP follows the core's own level when VINT moves
-XCV TB VINT cap_cmim w={side_v} l={side_v}    ; 0.5 c, the pmos share of the core gm
-XCG TB VSSA cap_cmim w={side_g} l={side_g}    ; 0.126 c less the parasitics at TOP, so that code 16 sits at the nominal cutoff
+* fixed part, split between VINT and VSSA so that a VDDA ripple on VINT puts no current into B
+* B follows half of VINT, and the trimmed codes run from 8 to 25 over the corners, so 0.44 c is the measured best compromise
+XCV TB VINT cap_cmim w={side_v} l={side_v}    ; 0.44 c
+XCG TB VSSA cap_cmim w={side_g} l={side_g}    ; 0.186 c less the parasitics at TOP, so that code 16 sits at the nominal cutoff
 
 * trim units, bottom-plate switched
 XCU0 TB U0 cap_cmim w={side_u} l={side_u}    ; 0.0225 c, one lsb, 15 lsb above code 16 give over 30 % of span
@@ -33,7 +34,7 @@ XMIN RB RANGEH VSSA VSSA sg13_hv_nmos w=1u l=0.45u    ; static inverter
 XMIP RB RANGEH VDDA VDDA sg13_hv_pmos w=2u l=0.45u    ; static inverter
 XMPD CT RB VSSA VSSA sg13_hv_nmos w=2u l=0.45u    ; holds the copies' top plate in the 20 MHz range
 
-XCRV CT VINT cap_cmim w={side_v*sqrt(3.15)} l={side_v*sqrt(3.15)}    ; 1.58 c
+XCRV CT VINT cap_cmim w={side_v*sqrt(3.15)} l={side_v*sqrt(3.15)}    ; 1.39 c
 XCRG CT VSSA cap_cmim w={side_g*sqrt(3.15)} l={side_g*sqrt(3.15)}    ; 3.15 x the fixed part to VSSA
 XCR0 CT R0 cap_cmim w={side_u*sqrt(3.15)} l={side_u*sqrt(3.15)}    ; 3.15 lsb
 XCR1 CT R1 cap_cmim w={side_u*sqrt(6.3)} l={side_u*sqrt(6.3)}    ; 6.3 lsb

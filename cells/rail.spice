@@ -28,7 +28,7 @@ XMEP ENB ENH VDDA VDDA sg13_hv_pmos w=2u l=0.45u    ; static inverter
 XMOFF G ENB VSSA VSSA sg13_hv_nmos w=4u l=0.45u    ; drops VINT when the bias is off
 
 * decoupling and loop compensation
-XCG G VSSA cap_cmim w=40u l=40u    ; 2.4 pF, dominant pole of the replica loop
+XCG G VSSA cap_cmim w=80u l=80u    ; 9.6 pF, dominant pole of the replica loop, sets how much of the reference noise reaches VINT
 XCV VINT VSSA cap_cmim w=150u l=150u    ; 34 pF, holds VINT against the branches' signal current
 XCN VN VSSA cap_cmim w=30u l=30u    ; 1.35 pF, quiets VN for the output stage
 

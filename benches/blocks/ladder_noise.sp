@@ -2,13 +2,13 @@ ladder noise as current at S, read through 5.56k as volts at OUT
 vdd vdda 0 {vdd}
 ib vdda ibr 10u
 xrail vdda 0 vdda ibr vint vn rail
+.param rng=0 code=16
 vrg rangeh 0 {rng*vdd}
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 {vdd}
-.param rng=0
+vt4 t4 0 {vdd*floor(code/16)}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
 
 iin 0 a1 dc 0 ac 1
 xi1 a1 b1 a2 vint vdda 0 rangeh t0 t1 t2 t3 t4 integ1

@@ -17,7 +17,6 @@ es vsrc 0 vn 0 1
 .control
 set numdgt=5
 op
-define gmp(dev) @n.dev.nsg13_hv_nmos[gm]
 let ladder_ua = 1e6*@n.xrail.xmf.nsg13_hv_nmos[ids]
 let vint_v = v(vint)
 let gate_room = v(vdda) - v(xrail.g)
