@@ -3,7 +3,7 @@
 * na, nf and nd are finger counts, set per integrator from its own peaks
 
 * node A diode pair, carries iA plus the feedback current
-XM1 A A VSSA VSSA sg13_hv_nmos w={na*1.2u} l=0.6u ng={na}    ; about 8.5u a finger at tt, gm/id 8, 0.6u for flicker and area with the pole set by the pmos
+XM1 A A VSSA VSSA sg13_hv_nmos w={na*1.2u} l=0.6u ng={na}    ; 8.1u a finger at tt, gm/id 7.6, 0.6u for flicker and area with the pole set by the pmos
 XM2 A A VINT VINT sg13_hv_pmos w={na*4.6u} l=0.45u ng={na}    ; same current, gm/id 8, short so that the node-A pole stays near 1 GHz
 
 * A to B inverter, mirror of the A pair

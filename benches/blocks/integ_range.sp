@@ -19,7 +19,7 @@ evint vtest 0 vint 0 1
 
 * core with B on a bench source at its own quiescent level, A fed by a current
 ia 0 a dc 0 ac 1
-xcore a b vtest 0 integ na=5 nf=2 nd=2 narrow=0.9
+xcore a b vtest 0 integ na=6 nf=2 nd=2 stretch=1.13
 vb b bq dc 0
 eb bq 0 bsrc 0 1
 vbsrc bsrc 0 dc 0

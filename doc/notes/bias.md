@@ -17,3 +17,16 @@ The larger core broke the start-up. XMPA has sixteen fingers against the single 
 Gating XMSD from NC instead made the operating point of the whole filter fail at ss_cold with a singular matrix in the bias resistor, and the cell alone failed the same way from 2.8 to 3.0 V, since the kick then shut itself off through XMSK, PB, XMPN and NC without the core having to conduct. With XMSD on NB and XMSN lifting NC, the cell and the whole filter converge from scratch at all four corners.
 
 Every figure in this note is from schematic runs with the kit's junction areas and estimated wire loads, in the decks named here and in benches/blocks/bias_op.sp.
+
+## Revised reference device
+
+XMNA is now ten b units of the integrators (1.75 um by 1.2 um) at 40 uA, which is the integrators' density at gm/ID 8, and XMNB is eighty of them. The resistor is 1.43 times longer in both materials, so that IBR stays 10 uA at tt, and it now carries 250 mV instead of 175 mV. The larger gate area and the larger voltage across the resistor both shrink the share of the core's offset in gm times R. Figures from benches/blocks/bias_op.sp, schematic:
+
+| corner | IBR | voltage across R | gm/ID of XMNA | gm of XMNA times R |
+|---|---|---|---|---|
+| tt | 10.0 uA | 250 mV | 7.8 | 7.81 |
+| ss_hot | 10.8 uA | 300 mV | 6.5 | 7.78 |
+| ss_cold | 9.6 uA | 213 mV | 9.0 | 7.72 |
+| ff_cold | 9.1 uA | 201 mV | 9.7 | 7.81 |
+
+gm times R moves from 7.85 at -40 C to 7.73 at 85 C at tt (benches/blocks/bias_gmr.sp). With the whole filter, the mismatch sample that failed the cutoff row (its held code drifted from -5.8 % to +2.9 % over temperature) is gone: the worst of 8 samples at tt is now 3.02 % (20 MHz) and 2.95 % (5 MHz) after trim, and the untrimmed cutoff spreads with a sigma of 4.1 %.
