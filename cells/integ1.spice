@@ -1,8 +1,8 @@
 .subckt integ1 A1 B1 A2 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 c=6.86p cpar=0.5p
 * B1 at the scale of Is, x1 into integ2 at twice that, so C1 = g1 times the gm of the own copy over wc
 Xcore A1 B1 VINT VSSA integ na=5 nf=1 nd=1 stretch=1.27    ; A side 41u for Is plus feedback, 100u peak at full scale
-Xown B1 B1 VINT VSSA icopy fingers=6    ; 25u, x1 at 58u peak, the ladder's source termination
-Xto2 B1 A2 VINT VSSA icopy fingers=12    ; 50u, twice x1 into integ2 A, 115u peak
+Xown B1 B1 VINT VSSA icopy fingers=6    ; 24u, x1 at 58u peak, the ladder's source termination
+Xto2 B1 A2 VINT VSSA icopy fingers=12    ; 48u, twice x1 into integ2 A, 115u peak
 Xbank B1 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 capbank c={c} cpar={cpar}
 XW1 B1 VSSA cparasitic c=20f
 .ends integ1
