@@ -2,20 +2,20 @@ itov amplifier loop stability
 
 * amplifier with itov's own feedback network and integ3 on s,
 * and a voltage probe and a current probe between s and the amplifier's inm
+* fingers of integ3's Xout, held equal by tests/test_benches.py
+.param copy_fingers=10
+
 .subckt stab_loop vdda vint vn out s vinj=0 iinj=0
 IIB vdda ib dc 10u
-XAMP vdda 0 vnx inm out ib vdda 0 tia_amp
+XAMP vdda 0 vn inm out ib vdda 0 tia_amp
 XFB out s 0 itov_fb
 XWO out 0 cparasitic c=50f
 VPR inm s dc 0 ac {vinj}
 IPR 0 inm dc 0 ac {iinj}
 
-* the rail's vn and vint are copied stiffly into each loop, since the closed loop's 1 A probe would move a shared node
-EVN vnx 0 vn 0 1
-EVINT vintx 0 vint 0 1
-
-* integ3 itself loads s with its output copy; its copy into integ2 B returns to vnx
-XI3 a3 b3 vnx s vintx vdda 0 0 0 0 0 0 vdda integ3
+* integ3's output copy on s, at its rest current through a diode of the same copy
+XREF bref bref vint 0 icopy fingers={copy_fingers}
+XCOPY bref s vint 0 icopy fingers={copy_fingers}
 .ends stab_loop
 
 VDD vdd_s 0 dc {vdd}
@@ -29,9 +29,9 @@ ven en 0 {dvdd}
 vinp inp_src 0 {vcm}
 vinn inn_src 0 {vcm}
 
-* a rail of its own gives the loops VINT and VN
-IRAIL vdda ibrail dc 10u
-XRAIL vdda 0 vdda ibrail vintl vnl rail
+* vn and vint follow the filter's own rail through stiff copies, since the closed loop's 1 A probe would move them
+EVN vnl 0 xdut.vn 0 1
+EVINT vintl 0 xdut.vint 0 1
 
 * 1 pf adc capacitor
 XL1V vdda vintl vnl out1v s1v stab_loop vinj=1 iinj=0
@@ -50,9 +50,12 @@ IS 0 scl dc 0 ac 1
 
 .control
 op
-* integ1: A1 has no other drain in this deck, B1 has its own copy and integ2's copy
+* the drawn integ2's copies at B1 (10 fingers) and A3 (18 fingers) have no device names, so they are
+* counted as integ3's 10-finger copy into B2, scaled by finger count
+
+* integ1: B1 has its own copy and integ2's copy; vtoi's cascoded output at A1 is left out
 let ga = @n.xdut.xi1.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi1.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi1.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm8.nsg13_hv_pmos[gds]
-let gb = @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi1.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm4.nsg13_hv_pmos[gds] + @n.xdut.xi1.xown.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi1.xown.xmp.nsg13_hv_pmos[gds] + @n.xdut.xi2.xto1.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi2.xto1.xmp.nsg13_hv_pmos[gds]
+let gb = @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi1.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm4.nsg13_hv_pmos[gds] + @n.xdut.xi1.xown.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi1.xown.xmp.nsg13_hv_pmos[gds] + @n.xdut.xi3.xto2.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xto2.xmp.nsg13_hv_pmos[gds]
 let gm_ab = @n.xdut.xi1.xcore.xm3.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm4.nsg13_hv_pmos[gm]
 let gm_ba = @n.xdut.xi1.xcore.xm7.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm8.nsg13_hv_pmos[gm]
 let t1 = gm_ab/ga*gm_ba/gb
@@ -60,18 +63,10 @@ let gscale = @n.xdut.xi1.xown.xmn.nsg13_hv_nmos[gm] + @n.xdut.xi1.xown.xmp.nsg13
 let loss1_pct = 100*(1 - t1)*gb/gscale
 let fbshare1 = gm_ba/gscale
 
-* integ2: A2 has integ1's copy, B2 has integ3's copy
-let ga = @n.xdut.xi2.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi2.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi2.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi2.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi2.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi2.xcore.xm8.nsg13_hv_pmos[gds] + @n.xdut.xi1.xto2.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi1.xto2.xmp.nsg13_hv_pmos[gds]
-let gb = @n.xdut.xi2.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi2.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi2.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi2.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi2.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi2.xcore.xm4.nsg13_hv_pmos[gds] + @n.xdut.xi3.xto2.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xto2.xmp.nsg13_hv_pmos[gds]
-let gm_ab = @n.xdut.xi2.xcore.xm3.nsg13_hv_nmos[gm] + @n.xdut.xi2.xcore.xm4.nsg13_hv_pmos[gm]
-let gm_ba = @n.xdut.xi2.xcore.xm7.nsg13_hv_nmos[gm] + @n.xdut.xi2.xcore.xm8.nsg13_hv_pmos[gm]
-let t2 = gm_ab/ga*gm_ba/gb
-let gscale = 2*(@n.xdut.xi2.xto1.xmn.nsg13_hv_nmos[gm] + @n.xdut.xi2.xto1.xmp.nsg13_hv_pmos[gm])
-let loss2_pct = 100*(1 - t2)*gb/gscale
-let fbshare2 = gm_ba/gscale
+* integ2 is drawn, and its extracted netlist has no device names: benches/integ2.sp prints its loss
 
 * integ3: A3 has integ2's copy, B3 its own copy
-let ga = @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi3.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm8.nsg13_hv_pmos[gds] + @n.xdut.xi2.xto3.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi2.xto3.xmp.nsg13_hv_pmos[gds]
+let ga = @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi3.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm8.nsg13_hv_pmos[gds] + 1.8*(@n.xdut.xi3.xto2.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xto2.xmp.nsg13_hv_pmos[gds])
 let gb = @n.xdut.xi3.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi3.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi3.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm4.nsg13_hv_pmos[gds] + @n.xdut.xi3.xown.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xown.xmp.nsg13_hv_pmos[gds]
 let gm_ab = @n.xdut.xi3.xcore.xm3.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm4.nsg13_hv_pmos[gm]
 let gm_ba = @n.xdut.xi3.xcore.xm7.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm8.nsg13_hv_pmos[gm]
@@ -80,16 +75,12 @@ let gscale = 0.9*(@n.xdut.xi3.xout.xmn.nsg13_hv_nmos[gm] + @n.xdut.xi3.xout.xmp.
 let loss3_pct = 100*(1 - t3)*gb/gscale
 let fbshare3 = gm_ba/gscale
 let gm1 = 1e3*(@n.xdut.xi1.xown.xmn.nsg13_hv_nmos[gm] + @n.xdut.xi1.xown.xmp.nsg13_hv_pmos[gm])
-let gm2 = 1e3*(@n.xdut.xi2.xto1.xmn.nsg13_hv_nmos[gm] + @n.xdut.xi2.xto1.xmp.nsg13_hv_pmos[gm])
 let gm3 = 1e3*(@n.xdut.xi3.xout.xmn.nsg13_hv_nmos[gm] + @n.xdut.xi3.xout.xmp.nsg13_hv_pmos[gm])
 echo "integ1 T $&t1 with every conductance at A1 and B1, loss $&loss1_pct % of its scale copy's gm, which is $&gm1 mS"
-echo "integ2 T $&t2 with every conductance at A2 and B2, loss $&loss2_pct % of its scale copy's gm, which is $&gm2 mS"
 echo "integ3 T $&t3 with every conductance at A3 and B3, loss $&loss3_pct % of its scale copy's gm, which is $&gm3 mS"
 echo "t_integ1 = $&t1"
-echo "t_integ2 = $&t2"
 echo "t_integ3 = $&t3"
 echo "loss_integ1_pct = $&loss1_pct"
-echo "loss_integ2_pct = $&loss2_pct"
 echo "loss_integ3_pct = $&loss3_pct"
 let vint = v(xdut.vint)
 let vn = v(xdut.vn)

@@ -1,4 +1,5 @@
 import math
+import re
 import pathlib
 
 import pytest
@@ -116,3 +117,11 @@ def test_branches_skip_a_drawn_integrator():
     drawn = benches.branches(".subckt integ2 A2 B2 B1 A3 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4\n"
                              "XM1 A2 A2 VSSA VSSA sg13_hv_nmos w=1u l=1u\n.ends integ2\n")
     assert sorted(drawn) == ["integ1 A side", "integ1 core", "integ3 A side", "integ3 core"]
+
+
+def test_stab_copy_follows_integ3():
+    stab = (benches.ROOT / "benches" / "stab.sp").read_text()
+    integ3 = (benches.ROOT / "cells" / "integ3.spice").read_text()
+    bench = re.search(r"(?m)^\.param copy_fingers=(\d+)", stab)
+    cell = re.search(r"(?im)^Xout\s.*\bfingers=(\d+)", integ3)
+    assert bench and cell and bench.group(1) == cell.group(1)
