@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps response gmid unit signoff test clean
+.PHONY: all deps response gmid gds unit signoff test clean
 
 all: response
 
@@ -13,6 +13,9 @@ response: deps
 
 gmid: deps
 	$(PYTHON) -m hoyladder.gmid
+
+gds: deps
+	$(PYTHON) layout/integ2.py build/gds/integ2.gds
 
 unit: deps
 	$(PYTHON) -m pytest -q tests
