@@ -176,7 +176,7 @@ class Row:
     GATE_BAR = (0.27, 0.52)
     TRACK = 1.0                # first drain track past the tallest finger
     SOURCE_TRACK = 0.7         # first source track below the source edge
-    PITCH = 0.5
+    PITCH = 0.8                # 0.55 um between tracks keeps A and B apart
 
     def __init__(self, edge, up, height, rail=None, rail_reach=0.0):
         self.edge, self.up, self.height = edge, up, height
@@ -376,8 +376,18 @@ def core(kit, sheet, x, y):
     for net, spots in points.items():
         riser(sheet, spots[0][0], [spot[1] for spot in spots])
         risers[net] = (spots[0][0], min(s[1] for s in spots), max(s[1] for s in spots))
-    ties = {"VSSA": (left - 0.5, y + TAP_WIDTH / 2), "VINT": (p_left - 0.5, p_edge + P_TAP_GAP + TAP_WIDTH / 2)}
-    return risers, ties, (x, low.top(2), east["A3"] + 0.5, phigh.top(2))
+    # substrate guard ring around the whole core
+    inner = (x - 1.0, low.top(2) - 1.0, east["A3"] + 1.5, phigh.top(2) + 1.0)
+    outer = (inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH, inner[3] + TAP_WIDTH)
+    tap(kit, sheet, "p", outer[0], outer[1], outer[2])
+    tap(kit, sheet, "p", outer[0], inner[3], outer[2])
+    for side in (outer[0], inner[2]):
+        cell = kit.cell("ptap1", w=f"{TAP_WIDTH:g}u", l=f"{fine(inner[3] - inner[1] - 0.8):g}u")
+        sheet.place(cell, side, inner[1] + 0.4)
+        sheet.box("m1", side + 0.08, outer[1] + 0.08, side + TAP_WIDTH - 0.08, outer[3] - 0.08)
+    ties = {"VSSA": (left - 0.5, y + TAP_WIDTH / 2), "VINT": (p_left - 0.5, p_edge + P_TAP_GAP + TAP_WIDTH / 2),
+            "ring": (outer[0] + TAP_WIDTH / 2, y + TAP_WIDTH / 2)}
+    return risers, ties, outer
 
 
 
@@ -583,11 +593,11 @@ def build(path):
     x0 = MARGIN
 
     # row A: core, range switch, pull-down, inverter, filter resistor
-    core_y = 6.0
+    core_y = 9.0
     risers, ties, core_box = core(kit, sheet, x0, core_y)
     edge = core_y + 2.0
     xmt = Row(edge, 1, fine(TOP_SWITCH_W / fingers_of(TOP_SWITCH_W)))
-    xmt_x = core_box[2] + 3.0
+    xmt_x = core_box[2] + 2.5
     top_switch = small_row(kit, sheet, xmt, "n", xmt_x, [(TOP_SWITCH_W / fingers_of(TOP_SWITCH_W), fingers_of(TOP_SWITCH_W), "B2", "CT", "RG")],
                            ["B2"], ["CT"])[0]
     for x_tap in (xmt_x - N_TAP_GAP - TAP_WIDTH, top_switch.x1 + N_TAP_GAP):
@@ -676,6 +686,7 @@ def build(path):
     for y in (bank_tap + 0.5, ties["VSSA"][1]):
         sheet.box("m2", VSSA_SPINE - 0.3, y - 0.25, span[0] + 0.75 if y > core_y + 2 else ties["VSSA"][0] + 0.5, y + 0.25)
     sheet.via("m1", "m2", ties["VSSA"][0] + 0.05, ties["VSSA"][1] - 0.25, ties["VSSA"][0] + 0.5, ties["VSSA"][1] + 0.25)
+    sheet.via("m1", "m2", ties["ring"][0] - 0.3, ties["ring"][1] - 0.25, ties["ring"][0] + 0.3, ties["ring"][1] + 0.25)
     sheet.via("m1", "m2", ties["VINT"][0] + 0.05, ties["VINT"][1] - 0.25, ties["VINT"][0] + 0.5, ties["VINT"][1] + 0.25)
     sheet.box("m2", VINT_SPINE - 0.3, ties["VINT"][1] - 0.25, ties["VINT"][0] + 0.5, ties["VINT"][1] + 0.25)
     sheet.via("m2", "m4", VINT_SPINE - 0.3, ties["VINT"][1] - 0.25, VINT_SPINE + 0.3, ties["VINT"][1] + 0.25)
@@ -771,8 +782,8 @@ def build(path):
     ports = {"A2": risers["A"], "B2": risers["B2"], "B1": risers["B1"], "A3": risers["A3"]}
     for name, (x, y_low, y_high) in ports.items():
         sheet.label(name, "m3", x, (y_low + y_high) / 2)
-    for net, (x, y) in ties.items():
-        sheet.label(net, "m1", x + 1.5, y)
+    for net in ("VSSA", "VINT"):
+        sheet.label(net, "m1", ties[net][0] + 1.5, ties[net][1])
     return finish(kit, library, top, sheet, path), locals()
 
 
