@@ -160,11 +160,6 @@ class Sheet:
         half = size / 2
         self.via(low, high, x - half, y - half, x + half, y + half)
 
-    def wire(self, layer, points, width):
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            self.box(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
 
 class Row:
     """A row of transistors with their source side at edge, drains toward up (+1 or -1), fingers up to height."""
@@ -284,7 +279,7 @@ def interleave(*devices):
     """ABCD DCBA ABCD DCBA over the four units of each device, so that all share one centroid."""
     forward = list(devices)
     units = []
-    for half in range(CORE_FINGERS // 4):
+    for _ in range(CORE_FINGERS // 4):
         units += forward + forward[::-1]
     return units
 
@@ -316,8 +311,8 @@ def tap(kit, sheet, kind, x0, y0, x1):
 
 
 def core(kit, sheet, x, y):
-    """The integrator core with both output copies: four interdigitated rows around a substrate and a well tie.
-    Returns the nets' Metal3 risers as {net: (x, y0, y1)} and the block's box."""
+    """The integrator core with both output copies: four interdigitated rows around a substrate and a well tie,
+    in a substrate ring. Returns the nets' Metal3 risers as {net: (x, y0, y1)}, the ties' left ends and the ring's box."""
     n_unit, p_unit = unit_width(kit, "n", NMOS_FINGER), unit_width(kit, "p", PMOS_FINGER)
     wide = 2 + 4 * CORE_FINGERS // 2        # units in a row of four devices, with its dummies
     narrow = 2 + 2 * CORE_FINGERS // 2
@@ -784,7 +779,7 @@ def build(path):
         sheet.label(name, "m3", x, (y_low + y_high) / 2)
     for net in ("VSSA", "VINT"):
         sheet.label(net, "m1", ties[net][0] + 1.5, ties[net][1])
-    return finish(kit, library, top, sheet, path), locals()
+    return finish(kit, library, top, sheet, path)
 
 
 def finish(kit, library, top, sheet, path):
@@ -798,4 +793,5 @@ def finish(kit, library, top, sheet, path):
 
 
 if __name__ == "__main__":
-    print(build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/integ2.gds")[0])
+    (left, bottom), (right, top) = build(sys.argv[1] if len(sys.argv) > 1 else "build/gds/integ2.gds")
+    print(f"integ2: {right - left:.2f} x {top - bottom:.2f} um, {(right - left) * (top - bottom):.0f} um2")
