@@ -17,6 +17,4 @@ XM6 B B VINT VINT sg13_hv_pmos w={nd*4.2u} l={0.8u*stretch} ng={nd}    ; as XM5
 * B to A feedback pair
 XM7 A B VSSA VSSA sg13_hv_nmos w={nf*1.75u} l=1.2u ng={nf}    ; 4.0u a finger at tt, gm/id 8, long for flicker and matching, its gate capacitance is part of C
 XM8 A B VINT VINT sg13_hv_pmos w={nf*4.2u} l=0.8u ng={nf}    ; as XM7
-
-XW1 A VSSA cparasitic c=8f
 .ends integ

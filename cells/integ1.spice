@@ -4,5 +4,6 @@ Xcore A1 B1 VINT VSSA integ na=5 nf=1 nd=1 stretch=1.27    ; A side 41u for Is p
 Xown B1 B1 VINT VSSA icopy fingers=6    ; 24u, x1 at 58u peak, the ladder's source termination
 Xto2 B1 A2 VINT VSSA icopy fingers=12    ; 48u, twice x1 into integ2 A, 115u peak
 Xbank B1 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 capbank c={c} cpar={cpar}
-XW1 B1 VSSA cparasitic c=20f
+XW1 A1 VSSA cparasitic c=8f
+XW2 B1 VSSA cparasitic c=20f
 .ends integ1

@@ -5,5 +5,6 @@ Xown B3 B3 VINT VSSA icopy fingers=9    ; 36u, 1.8 x3 at 81u peak, the ladder's 
 Xto2 B3 B2 VINT VSSA icopy fingers=10    ; 40u, twice x3 into integ2 B, 90u peak
 Xout B3 S VINT VSSA icopy fingers=10    ; 40u, twice x3 into the output stage, 90u peak at full scale
 Xbank B3 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 capbank c={c} cpar={cpar}
-XW1 B3 VSSA cparasitic c=20f
+XW1 A3 VSSA cparasitic c=8f
+XW2 B3 VSSA cparasitic c=20f
 .ends integ3
