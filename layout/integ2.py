@@ -10,20 +10,30 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.t
 sys.path += [os.path.join(KIT, "python"), os.path.join(KIT, "python", "pycell4klayout-api", "source", "python")]
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-# core and output copies
-LENGTH = 0.45
-CORE_FINGERS = 8
-NMOS_FINGER = 1.75
-PMOS_FINGER = 6.0
-NMOS_DIODE_FINGER = 13.02 / 8
-PMOS_DIODE_FINGER = 44.64 / 8
-COPY_FINGERS = 8
+# unit fingers, width and length: the a unit at node A, the b unit for every gate on B2
+A_NMOS = (1.2, 0.6)
+A_PMOS = (4.6, 0.45)
+B_NMOS = (1.75, 1.2)
+B_PMOS = (4.2, 0.8)
 
-# bank, sized from integ2's c and cpar as cells/capbank.spice does
-BANK_C = 8.01e-12
-BANK_CPAR = 0.5e-12
+# core and output copies, in unit fingers
+A_FINGERS = 6
+FEEDBACK_FINGERS = 2
+DIODE_FINGERS = 2
+STRETCH = 1.13
+TO1_FINGERS = 10
+TO3_FINGERS = 18
+
+# bank, sized from integ2's c, cpar and tau as cells/capbank_core.spice does
+BANK_C = 11.23e-12
+BANK_CPAR = 0.7e-12
+BANK_TAU = 0.2e-9
+VINT_SHARE = 0.44
+VSSA_SHARE = 0.186
+ZERO_LENGTH = 2.0
 MIM_DENSITY = 1.5e-3
 RANGE_SCALE = 3.15
+SWITCH_LENGTH = 0.45
 FILTER_CAP_SIDE = 73.0
 FILTER_RES_WIDTH = 0.5
 FILTER_RES_LENGTH = 73.0
@@ -55,13 +65,19 @@ def fine(value):
     return round(value, 2)
 
 
+def on_grid(value):
+    """Gate lengths on the 5 nm grid; the B diode's stretched length is not, and moves by under 0.1 %."""
+    return round(round(value / GRID) * GRID, 3)
+
+
 # sizes that follow from the bank's c and cpar
-SIDE_V = fine(math.sqrt(0.5 * BANK_C / MIM_DENSITY) * 1e6)
-SIDE_G = fine(math.sqrt((0.126 * BANK_C - BANK_CPAR) / MIM_DENSITY) * 1e6)
+SIDE_V = fine(math.sqrt(VINT_SHARE * BANK_C / MIM_DENSITY) * 1e6)
+SIDE_G = fine(math.sqrt((VSSA_SHARE * BANK_C - BANK_CPAR) / MIM_DENSITY) * 1e6)
 SIDE_U = fine(math.sqrt(0.0225 * BANK_C / MIM_DENSITY) * 1e6)
 SIDE_R = fine(SIDE_U * math.sqrt(RANGE_SCALE))
 SWITCH_W = 4.2e7 * 0.0225 * BANK_C * 1e6
 TOP_SWITCH_W = 0.48e-3 * BANK_C / 10e-12 * 1e6
+ZERO_WIDTH = fine(5.9e-4 * BANK_C / BANK_TAU * 1e6)
 
 
 def fingers_of(width):
@@ -200,10 +216,10 @@ class Row:
 class Mos:
     """One kit transistor in a row; strips and gates are absolute x ranges, left to right."""
 
-    def __init__(self, kit, sheet, row, kind, finger, fingers, x):
+    def __init__(self, kit, sheet, row, kind, finger, fingers, x, length=SWITCH_LENGTH):
         finger = fine(finger)
         self.cell = kit.cell("nmosHV" if kind == "n" else "pmosHV", w=f"{finger * fingers:.4f}".rstrip("0").rstrip(".") + "u",
-                             l=f"{LENGTH:g}u", ng=fingers)
+                             l=f"{on_grid(length):g}u", ng=fingers)
         activ = kit.boxes(self.cell, "activ")[0]
         self.x0, self.x1 = x, x + activ[2] - activ[0]
         self.w = activ[3] - activ[1]
@@ -218,7 +234,7 @@ class Mos:
         row, height = self.row, self.row.height
         dummy = gate == row.rail
         for (x0, x1), net in zip(self.strips, strips):
-            middle = (x0 + x1) / 2
+            middle = snap((x0 + x1) / 2)
             if net == row.rail:
                 row.box(sheet, "m1", x0, 0, x1, -row.rail_reach)
                 if dummy:
@@ -239,7 +255,7 @@ class Mos:
         first, last = self.gates[0][0], self.gates[-1][1]
         row.box(sheet, "poly", first, height + Row.GATE[0], last, height + Row.GATE[1])
         for x0, x1 in self.gates:
-            middle = (x0 + x1) / 2
+            middle = snap((x0 + x1) / 2)
             row.box(sheet, "poly", x0, self.w, x1, height + Row.GATE[1])
             row.box(sheet, "cont", middle - 0.08, height + Row.CONTACT[0], middle + 0.08, height + Row.CONTACT[1])
             row.box(sheet, "m1", middle - 0.13, height + Row.PAD[0], middle + 0.13, height + Row.PAD[1])
@@ -275,32 +291,57 @@ TAP_WIDTH = 1.0
 RISER_GAP = 0.6
 
 
-def interleave(*devices):
-    """ABCD DCBA ABCD DCBA over the four units of each device, so that all share one centroid."""
-    forward = list(devices)
-    units = []
-    for _ in range(CORE_FINGERS // 4):
-        units += forward + forward[::-1]
-    return units
+def spread(counts):
+    """Slots for each device in turn, the one furthest behind its share first."""
+    total = sum(counts.values())
+    placed = dict.fromkeys(counts, 0)
+    order = []
+    for k in range(1, total + 1):
+        device = max(counts, key=lambda name: (counts[name] * k / total - placed[name], counts[name]))
+        placed[device] += 1
+        order.append(device)
+    return order
 
 
-def mos_row(kit, sheet, row, kind, x, plan, drains):
-    """plan: (finger, drain net, gate net) for each two-finger unit; the sources are the row's rail."""
-    devices = []
-    for finger, drain, gate in plan:
-        device = Mos(kit, sheet, row, kind, finger, 2, x)
-        device.wire(sheet, [row.rail, drain if gate != row.rail else row.rail, row.rail], gate, drains)
-        devices.append(device)
-        x = device.x1 + UNIT_GAP
-    live = [device for device in devices if device.gate != row.rail]
-    bar(sheet, row, live[0].pads[0], live[-1].pads[1])
-    return devices
+def mirrored(middle, rest):
+    """A row order that is its own mirror image, so that every device shares the row's centroid. middle and rest
+    give half of each device's fingers, middle's next to the axis and rest's spread evenly outside them."""
+    for name, fingers in middle + rest:
+        if fingers != int(fingers):
+            raise ValueError(f"{name} needs an even finger count to sit on both sides of the axis")
+    half = [name for name, fingers in middle for _ in range(int(fingers))] + spread({name: int(fingers) for name, fingers in rest})
+    return half[::-1] + half
 
 
-def unit_width(kit, kind, finger):
-    cell = kit.cell("nmosHV" if kind == "n" else "pmosHV", w=f"{fine(finger) * 2:.4f}".rstrip("0").rstrip(".") + "u", l=f"{LENGTH:g}u", ng=2)
+def activ_length(kit, kind, finger, length):
+    cell = kit.cell("nmosHV" if kind == "n" else "pmosHV", w=f"{fine(finger):g}u", l=f"{on_grid(length):g}u", ng=1)
     activ = kit.boxes(cell, "activ")[0]
     return activ[2] - activ[0]
+
+
+def row_length(kit, kind, unit, order, devices):
+    lengths = [unit[1]] + [devices[name][1] for name in order] + [unit[1]]
+    return sum(activ_length(kit, kind, unit[0], length) for length in lengths) + (len(lengths) - 1) * UNIT_GAP
+
+
+def mos_row(kit, sheet, row, kind, x, unit, gate, order, devices, drains):
+    """Single-finger units along a row with a dummy at each end. order names the devices, {name: (drain, length)},
+    and is its own mirror image; the right half's units are drawn mirrored too, drain on their inner side."""
+    half = len(order) / 2
+    plan = [(None, unit[1], False)] + [(name, devices[name][1], k >= half) for k, name in enumerate(order)] + [(None, unit[1], True)]
+    placed = []
+    for name, length, flipped in plan:
+        device = Mos(kit, sheet, row, kind, unit[0], 1, x, length)
+        if name is None:
+            device.wire(sheet, [row.rail, row.rail], row.rail, drains)
+        else:
+            drain = devices[name][0]
+            device.wire(sheet, [drain, row.rail] if flipped else [row.rail, drain], gate, drains)
+        placed.append(device)
+        x = device.x1 + UNIT_GAP
+    live = [device for device in placed if device.gate != row.rail]
+    bar(sheet, row, live[0].pads[0], live[-1].pads[1])
+    return placed
 
 
 def tap(kit, sheet, kind, x0, y0, x1):
@@ -311,47 +352,49 @@ def tap(kit, sheet, kind, x0, y0, x1):
 
 
 def core(kit, sheet, x, y):
-    """The integrator core with both output copies: four interdigitated rows around a substrate and a well tie,
+    """The integrator core with both output copies: four mirrored rows around a substrate and a well tie,
     in a substrate ring. Returns the nets' Metal3 risers as {net: (x, y0, y1)}, the ties' left ends and the ring's box."""
-    n_unit, p_unit = unit_width(kit, "n", NMOS_FINGER), unit_width(kit, "p", PMOS_FINGER)
-    wide = 2 + 4 * CORE_FINGERS // 2        # units in a row of four devices, with its dummies
-    narrow = 2 + 2 * CORE_FINGERS // 2
-    span = wide * n_unit + (wide - 1) * UNIT_GAP
+    a_order = mirrored([], [("XM1", A_FINGERS / 2), ("XM3", A_FINGERS / 2)])
+    b_order = mirrored([("XM7", FEEDBACK_FINGERS / 2), ("XM5", DIODE_FINGERS / 2)], [("Xto3", TO3_FINGERS / 2), ("Xto1", TO1_FINGERS / 2)])
+    plans = {}
+    for kind, a_unit, b_unit in (("n", A_NMOS, B_NMOS), ("p", A_PMOS, B_PMOS)):
+        a_devices = {"XM1": ("A", a_unit[1]), "XM3": ("B2", a_unit[1])}
+        b_devices = {"XM7": ("A", b_unit[1]), "XM5": ("B2", b_unit[1] * STRETCH), "Xto1": ("B1", b_unit[1]), "Xto3": ("A3", b_unit[1])}
+        plans[kind, "a"] = (a_unit, "A", a_order, a_devices, ["A", "B2"])
+        plans[kind, "b"] = (b_unit, "B2", b_order, b_devices, ["A", "B1", "A3", "B2"])
+    lengths = {key: row_length(kit, key[0], plan[0], plan[2], plan[3]) for key, plan in plans.items()}
     left = x + 2 * RISER_GAP + 0.5
-    right = left + span
-    inset = (span - (narrow * n_unit + (narrow - 1) * UNIT_GAP)) / 2
+    right = left + max(lengths.values())
+    middle = (left + right) / 2
+    starts = {key: middle - length / 2 for key, length in lengths.items()}
+    ends = {key: middle + length / 2 for key, length in lengths.items()}
 
-    # nmos, mirrored about the substrate tie
-    tap(kit, sheet, "p", left - 0.5, y, right + 0.5)
+    # nmos, mirrored about the substrate tie: gates on A below, on B2 above
+    tap(kit, sheet, "p", starts["n", "b"] - 0.5, y, ends["n", "b"] + 0.5)
     reach = N_TAP_GAP + TAP_WIDTH / 2
-    low = Row(y - N_TAP_GAP, -1, NMOS_FINGER, "VSSA", reach)
-    high = Row(y + TAP_WIDTH + N_TAP_GAP, 1, NMOS_FINGER, "VSSA", reach)
-    dummy = (NMOS_FINGER, "VSSA", "VSSA")
-    mos_row(kit, sheet, low, "n", left + inset, [dummy] + interleave((NMOS_FINGER, "A", "A"), (NMOS_FINGER, "B2", "A"))[:CORE_FINGERS] + [dummy], ["A", "B2"])
-    mos_row(kit, sheet, high, "n", left, [dummy] + interleave((NMOS_FINGER, "A", "B2"), (NMOS_FINGER, "B1", "B2"), (NMOS_FINGER, "A3", "B2"),
-                                                             (NMOS_DIODE_FINGER, "B2", "B2")) + [dummy], ["A", "B1", "A3", "B2"])
+    low = Row(y - N_TAP_GAP, -1, A_NMOS[0], "VSSA", reach)
+    high = Row(y + TAP_WIDTH + N_TAP_GAP, 1, B_NMOS[0], "VSSA", reach)
+    mos_row(kit, sheet, low, "n", starts["n", "a"], *plans["n", "a"])
+    mos_row(kit, sheet, high, "n", starts["n", "b"], *plans["n", "b"])
 
     # pmos, mirrored about the well tie, drains facing the nmos
     p_low_track = high.top(4) + 1.2
-    p_edge = p_low_track + PMOS_FINGER + Row.TRACK + Row.PITCH * 3
+    p_edge = p_low_track + B_PMOS[0] + Row.TRACK + Row.PITCH * 3
     p_reach = P_TAP_GAP + TAP_WIDTH / 2
-    plow = Row(p_edge, -1, PMOS_FINGER, "VINT", p_reach)
-    phigh = Row(p_edge + 2 * P_TAP_GAP + TAP_WIDTH, 1, PMOS_FINGER, "VINT", p_reach)
-    p_left = left + (span - (wide * p_unit + (wide - 1) * UNIT_GAP)) / 2
-    tap(kit, sheet, "n", p_left - 0.5, p_edge + P_TAP_GAP, p_left + wide * p_unit + (wide - 1) * UNIT_GAP + 0.5)
-    pdummy = (PMOS_FINGER, "VINT", "VINT")
-    p_inset = (wide - narrow) / 2 * (p_unit + UNIT_GAP)
-    mos_row(kit, sheet, plow, "p", p_left, [pdummy] + interleave((PMOS_FINGER, "A", "B2"), (PMOS_FINGER, "B1", "B2"), (PMOS_FINGER, "A3", "B2"),
-                                                                (PMOS_DIODE_FINGER, "B2", "B2")) + [pdummy], ["A", "B1", "A3", "B2"])
-    mos_row(kit, sheet, phigh, "p", p_left + p_inset, [pdummy] + interleave((PMOS_FINGER, "A", "A"), (PMOS_FINGER, "B2", "A"))[:CORE_FINGERS] + [pdummy], ["A", "B2"])
-    p_right = p_left + wide * p_unit + (wide - 1) * UNIT_GAP
+    plow = Row(p_edge, -1, B_PMOS[0], "VINT", p_reach)
+    phigh = Row(p_edge + 2 * P_TAP_GAP + TAP_WIDTH, 1, A_PMOS[0], "VINT", p_reach)
+    p_left, p_right = starts["p", "b"], ends["p", "b"]
+    tap(kit, sheet, "n", p_left - 0.5, p_edge + P_TAP_GAP, p_right + 0.5)
+    mos_row(kit, sheet, plow, "p", p_left, *plans["p", "b"])
+    mos_row(kit, sheet, phigh, "p", starts["p", "a"], *plans["p", "a"])
 
     # wells, implant and thick oxide over each half
-    sheet.box("nwell", min(left, p_left - 0.5) - 0.8, plow.track(3) - 0.3, max(right, p_right + 0.5) + 0.8, phigh.y(PMOS_FINGER) + 0.62)
-    for prow in (plow, phigh):
-        sheet.box("psd", p_left - 0.18, prow.y(-0.4), p_right + 0.18, prow.y(PMOS_FINGER + 0.4))
-    sheet.box("tgo", left - 0.9, low.y(NMOS_FINGER) - 0.7, right + 0.9, high.y(NMOS_FINGER) + 0.7)
-    sheet.box("tgo", p_left - 0.9, plow.y(PMOS_FINGER) - 0.7, p_right + 0.9, phigh.y(PMOS_FINGER) + 0.7)
+    sheet.box("nwell", min(left, p_left - 0.5) - 0.8, plow.track(3) - 0.3, max(right, p_right + 0.5) + 0.8, phigh.y(A_PMOS[0]) + 0.62)
+    for prow, key in ((plow, ("p", "b")), (phigh, ("p", "a"))):
+        sheet.box("psd", starts[key] - 0.18, prow.y(-0.4), ends[key] + 0.18, prow.y(prow.height + 0.4))
+    n_left, n_right = min(starts["n", "a"], starts["n", "b"]), max(ends["n", "a"], ends["n", "b"])
+    sheet.box("tgo", n_left - 0.9, low.y(A_NMOS[0]) - 0.7, n_right + 0.9, high.y(B_NMOS[0]) + 0.7)
+    sheet.box("tgo", min(p_left, starts["p", "a"]) - 0.9, plow.y(B_PMOS[0]) - 0.7, max(p_right, ends["p", "a"]) + 0.9, phigh.y(A_PMOS[0]) + 0.7)
 
     # tracks run out to the risers: A and B2 on the left, B1 and A3 on the right
     west = {"A": left - RISER_GAP, "B2": left - 2 * RISER_GAP}
@@ -359,8 +402,8 @@ def core(kit, sheet, x, y):
     points = {net: [] for net in (*west, *east)}
     for prow, nets in ((low, ["A", "B2"]), (high, ["A", "B1", "A3", "B2"]), (plow, ["A", "B1", "A3", "B2"]), (phigh, ["A", "B2"])):
         for k, net in enumerate(nets):
-            x0 = west.get(net, min(left, p_left)) - 0.15
-            x1 = east.get(net, max(right, p_right)) + 0.15
+            x0 = west.get(net, left) - 0.15
+            x1 = east.get(net, right) + 0.15
             track(sheet, prow, k, x0, x1)
             points[net].append((west.get(net) or east.get(net), prow.track(k)))
     for prow, net in ((low, "A"), (high, "B2"), (plow, "B2"), (phigh, "A")):
@@ -371,6 +414,7 @@ def core(kit, sheet, x, y):
     for net, spots in points.items():
         riser(sheet, spots[0][0], [spot[1] for spot in spots])
         risers[net] = (spots[0][0], min(s[1] for s in spots), max(s[1] for s in spots))
+
     # substrate guard ring around the whole core
     inner = (x - 1.0, low.top(2) - 1.0, east["A3"] + 1.5, phigh.top(2) + 1.0)
     outer = (inner[0] - TAP_WIDTH, inner[1] - TAP_WIDTH, inner[2] + TAP_WIDTH, inner[3] + TAP_WIDTH)
@@ -380,7 +424,7 @@ def core(kit, sheet, x, y):
         cell = kit.cell("ptap1", w=f"{TAP_WIDTH:g}u", l=f"{fine(inner[3] - inner[1] - 0.8):g}u")
         sheet.place(cell, side, inner[1] + 0.4)
         sheet.box("m1", side + 0.08, outer[1] + 0.08, side + TAP_WIDTH - 0.08, outer[3] - 0.08)
-    ties = {"VSSA": (left - 0.5, y + TAP_WIDTH / 2), "VINT": (p_left - 0.5, p_edge + P_TAP_GAP + TAP_WIDTH / 2),
+    ties = {"VSSA": (starts["n", "b"] - 0.5, y + TAP_WIDTH / 2), "VINT": (p_left - 0.5, p_edge + P_TAP_GAP + TAP_WIDTH / 2),
             "ring": (outer[0] + TAP_WIDTH / 2, y + TAP_WIDTH / 2)}
     return risers, ties, outer
 
@@ -393,7 +437,8 @@ PATTERN = ["43424343",
            "34342434"]
 MIM_RING = 0.6      # Metal5 past the MIM
 MIM_GAP = 1.8       # MIM to MIM, two rings and the Metal5 space
-CHANNEL = 4.4       # MIM to MIM where the top-plate strap passes the dummies
+CHANNEL = 4.4       # MIM to MIM where the top-plate strap passes the dummies, at least
+TM1_SPACE = 1.64
 TAB = 2.6           # Metal5 tab that ties a dummy's plates together
 STRAP = 2.0
 SLOT = 0.8
@@ -448,8 +493,12 @@ class CapArray:
         self.left = x + TAB
         self.bottom = y + TAB
 
+        # the strap leaving the array keeps TopMetal1's space from the dummies' plates, whose inset follows the side
+        inset = kit.boxes(kit.cell("cmim", w=f"{side:g}u", l=f"{side:g}u"), "tm1")[0][0]
+        channel = max(CHANNEL, math.ceil((2 * TM1_SPACE - 2 * inset + 1.64) * 10) / 10)
+
         def column_x(c):
-            return self.left + c * (side + MIM_GAP) + (CHANNEL - MIM_GAP if c >= middle else 0)
+            return self.left + c * (side + MIM_GAP) + (channel - MIM_GAP if c >= middle else 0)
 
         def row_y(r):
             return self.bottom + r * (side + MIM_GAP)
@@ -657,8 +706,19 @@ def build(path):
     sheet.box("m3", xmt_up - 0.15, b2_track, xmt_up + 0.15, b2_y)
     sheet.via("m3", "tm1", xmt_up - 0.82, b2_y - 0.82, xmt_up + 0.82, b2_y + 0.82)
 
+    # series zero: the rppd lies across between B2 and TB, a head on each strap
+    zero_x = xmt_up + 1.5
+    zero_y = b2_y + 2.05
+    tb_y = zero_y + 2.43 + 1.7
+    sheet.place(kit.cell("rppd", w=f"{ZERO_WIDTH:g}u", l=f"{ZERO_LENGTH:g}u", b="0"), zero_x, zero_y)
+    for head, strap, low in ((zero_y - 0.28, b2_y, True), (zero_y + ZERO_LENGTH + 0.28, tb_y, False)):
+        sheet.cuts("m1", zero_x + 0.02, head - 0.15, zero_x + ZERO_WIDTH - 0.02, head + 0.15)
+        sheet.box("m2", zero_x + 0.02, head + (0.15 if low else -0.15), zero_x + ZERO_WIDTH - 0.02, strap + (-0.82 if low else 0.82))
+        sheet.via("m2", "tm1", zero_x + 0.02, strap - 0.82, zero_x + ZERO_WIDTH - 0.02, strap + 0.82)
+    sheet.box("tm1", b2_x + 0.8, b2_y - 1.0, zero_x + ZERO_WIDTH - 0.02, b2_y + 1.0)
+
     # row B: the bank's switches under its array, their gate buses below
-    bank_tap = b2_y + 2.0 + BUS_GAP + Row.PITCH * 4 + 0.6
+    bank_tap = tb_y + 2.0 + BUS_GAP + Row.PITCH * 4 + 0.6
     row_c = bank_tap + TAP_WIDTH + N_TAP_GAP + fine(2 * SWITCH_W) + Row.TRACK + Row.PITCH * 5 + 0.8
     xcv = fixed(kit, sheet, x0, row_c, SIDE_V)
     xcg = fixed(kit, sheet, xcv.x1 + 2 * MIM_RING + 0.6, row_c, fine(math.sqrt(SIDE_G ** 2 - SIDE_U ** 2)))
@@ -669,10 +729,10 @@ def build(path):
                 for k, weight in enumerate((1, 2, 4, 8, 16))]
     bank_row = switch_row(kit, sheet, span[0] + 6.0, bank_tap, span, switches, ["U0", "U1", "U2", "U3", "U4", "VSSA"])
     bank.drop(sheet, {net: bank_row.track(k) for k, net in enumerate(["U0", "U1", "U2", "U3", "U4", "VSSA"])})
-    sheet.box("tm1", bank.exit[0] - 0.82, bank.exit[1], bank.exit[0] + 0.82, b2_y - 1.0)
-    sheet.box("tm1", b2_x + 0.8, b2_y - 1.0, bank.exit[0] + 0.82, b2_y + 1.0)
+    sheet.box("tm1", bank.exit[0] - 0.82, bank.exit[1], bank.exit[0] + 0.82, tb_y - 1.0)
+    sheet.box("tm1", xcv.center()[0] - 1.0, tb_y - 1.0, bank.exit[0] + 0.82, tb_y + 1.0)
     for unit in (xcv, xcg):
-        strap_down(sheet, unit, b2_y)
+        strap_down(sheet, unit, tb_y)
     for k in range(5):
         y = bus_y(bank_tap, k)
         sheet.box("m2", T_SPINES[k] - 0.15, y - 0.125, span[1], y + 0.125)
@@ -707,8 +767,8 @@ def build(path):
     d_top = max(unit.y1 for unit in (*xcrv, xcf)) + MIM_RING
 
     # right corridor: RG and VSSA on Metal3, CT on TopMetal1
-    rg_x, vssa_x = xcf.x1 + MIM_RING + 1.5, xcf.x1 + MIM_RING + 3.0
-    ct_x = xcf.x1 + MIM_RING + 5.2
+    east = max(xcf.x1 + MIM_RING, bank_x + bank.width)
+    rg_x, vssa_x, ct_x = east + 1.5, east + 3.0, east + 5.2
     sheet.box("tm1", xcf.plate()[2], xcf.y0 + 10.0, rg_x + 0.82, xcf.y0 + 12.0)
     sheet.via("m3", "tm1", rg_x - 0.82, xcf.y0 + 10.0, rg_x + 0.82, xcf.y0 + 11.64)
     sheet.box("m3", rg_x - 0.15, 3.85, rg_x + 0.15, xcf.y0 + 10.5)
