@@ -28,7 +28,7 @@ gds: deps
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
