@@ -1,7 +1,6 @@
 integ2 alone: unity-gain frequency and DC current gain from A2 to its copy into integ3's A, 20 MHz range, code 16
-* the ladder asks integ1 for wc = 2 pi 18.26 MHz against its own copy; integ2's node B works at twice the Is scale,
-* so C2 = 2 g2 gm_to1 / wc with g2 = 0.9941, and its copy into integ3 is 1.8 times gm_to1:
-* fu = 18.26 MHz x 1.8 / (2 x 0.9941) = 16.53 MHz
+* wc = 2 pi 18.26 MHz, and integ2's node B works at twice the Is scale, so C2 = 2 g2 gm_to1 / wc with g2 = 0.9941
+* the copy into integ3 is 1.8 times the copy into integ1, so fu = 18.26 MHz x 1.8 / (2 x 0.9941) = 16.53 MHz
 .param fu_target = {18.26e6*1.8/(2*0.9941)}
 .csparam fu_target = {fu_target}
 .include cells/bias.spice
