@@ -66,11 +66,11 @@ def fine(value):
 
 
 def on_grid(value):
-    """Gate lengths on the 5 nm grid; the B diode's stretched length is not, and moves by under 0.1 %."""
+    """Gate lengths on the 5 nm grid; the B diode's stretched length is not, and moves by about 0.1 %."""
     return round(round(value / GRID) * GRID, 3)
 
 
-# sizes that follow from the bank's c and cpar
+# sizes that follow from the bank's c, cpar and tau
 SIDE_V = fine(math.sqrt(VINT_SHARE * BANK_C / MIM_DENSITY) * 1e6)
 SIDE_G = fine(math.sqrt((VSSA_SHARE * BANK_C - BANK_CPAR) / MIM_DENSITY) * 1e6)
 SIDE_U = fine(math.sqrt(0.0225 * BANK_C / MIM_DENSITY) * 1e6)
