@@ -5,7 +5,7 @@ CROSSING_BENCHES := func stab startup power
 CROSSING_SAMPLED := ac trim
 CROSSING_BLOCKS := bias_op lshift_tran vtoi_dc itov_ac ladder_ac
 
-.PHONY: all deps response plots gmid unit signoff test crossings clean
+.PHONY: all deps response plots gmid gds unit signoff test crossings clean
 
 all: response
 
@@ -22,10 +22,13 @@ plots: deps
 gmid: deps
 	$(PYTHON) -m hoyladder.gmid
 
+gds: deps
+	$(PYTHON) layout/integ2.py build/gds/integ2.gds
+
 unit: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: gds
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 test: unit signoff
