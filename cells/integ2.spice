@@ -1,4 +1,4 @@
-.subckt integ2 A2 B2 B1 A3 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 c=11.23p cpar=0.7p
+.subckt integ2 A2 B2 B1 A3 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 c=11.23p cpar=1.04p
 * inputs at twice the scale of Is, so C2 = 2 g2 times the gm of the copy into integ1 over wc
 Xcore A2 B2 VINT VSSA integ na=6 nf=2 nd=2 stretch=1.13    ; A side 49u for twice x1 plus feedback, 125u peak at full scale
 Xto1 B2 B1 VINT VSSA icopy fingers=10    ; 40u, x2 into integ1 B at 94u peak

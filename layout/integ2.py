@@ -26,7 +26,7 @@ TO3_FINGERS = 18
 
 # bank, sized from integ2's c, cpar and tau as cells/capbank_core.spice does
 BANK_C = 11.23e-12
-BANK_CPAR = 0.7e-12
+BANK_CPAR = 1.04e-12
 BANK_TAU = 0.2e-9
 VINT_SHARE = 0.44
 VSSA_SHARE = 0.186
@@ -722,7 +722,8 @@ def build(path):
     row_c = bank_tap + TAP_WIDTH + N_TAP_GAP + fine(2 * SWITCH_W) + Row.TRACK + Row.PITCH * 5 + 0.8
     xcv = fixed(kit, sheet, x0, row_c, SIDE_V)
     xcg = fixed(kit, sheet, xcv.x1 + 2 * MIM_RING + 0.6, row_c, fine(math.sqrt(SIDE_G ** 2 - SIDE_U ** 2)))
-    bank_x = xcg.x1 + MIM_RING + 0.6
+    # the dummies' tie tabs must keep TopMetal1's space from xcg's plate, whose inset follows its side
+    bank_x = xcg.x1 + max(MIM_RING + 0.6, TM1_SPACE + 0.1 - xcg.inset)
     bank = CapArray(kit, sheet, bank_x, row_c, SIDE_U, {"0": "U0", "1": "U1", "2": "U2", "3": "U3", "4": "U4", "g": "VSSA"})
     span = (bank_x + 0.5, bank_x + bank.width - 0.5)
     switches = [(SWITCH_W * weight / fingers_of(SWITCH_W * weight), fingers_of(SWITCH_W * weight), f"U{k}", f"T{k}")

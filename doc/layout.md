@@ -109,20 +109,21 @@ copy's offset current was integrated at B2.
 
 | Result | Figure | Run |
 |---|---|---|
-| DRC | no violation, 27 s | `signoff run signoff/integ2.toml -j 2` |
-| LVS | match, 12 s | the same |
-| Area | 119,391 um2 | the same |
+| DRC | no violation, 25 s | `signoff run signoff/integ2.toml -j 2`, cpar 1.04 pF |
+| LVS | match, 4 s | the same |
+| Area | 117,308 um2 | the same |
 | Wiring at B2 | 201.5 fF (55.6 to VSSA, 40.1 to A2, 27.9 to CT, 27.2 to VINT, 19.9 to RG, 18.5 to A3) | the extracted netlist of the same run |
 | Wiring at TB | 136.5 fF (74.5 to VSSA, 23.7 to U4, 10.5 to U3) | the same |
-| fu_err_pct, extracted | -3.86 (tt), -19.51 (ss_hot), +15.98 (ff_cold), +15.16 (ss_cold) % | the same |
-| fu_err_pct, schematic | +0.05 (tt), -16.45 (ss_hot), +21.03 (ff_cold), +20.35 (ss_cold) % | `signoff sim signoff/integ2.toml integ2 --corner C --schematic` |
-| loss_integ2_pct, extracted | -0.0008 (tt), 0.0192 (ss_hot), 0.0231 (ff_cold), -0.0949 (ss_cold) % | `signoff run signoff/integ2.toml -j 2` |
-| loss_integ2_pct, schematic | 0.0014 (tt), 0.0216 (ss_hot), 0.0249 (ff_cold), -0.0935 (ss_cold) % | `signoff sim ... --schematic` |
+| fu_err_pct, extracted | -1.04 (tt), -17.12 (ss_hot), +19.34 (ff_cold), +18.51 (ss_cold) % | the same |
+| fu_err_pct, schematic | +3.10 (tt), -13.87 (ss_hot), +24.69 (ff_cold), +23.99 (ss_cold) % | `signoff sim signoff/integ2.toml integ2 --corner C --schematic`, cpar 1.04 pF |
+| loss_integ2_pct, extracted | -0.0008 (tt), 0.0192 (ss_hot), 0.0231 (ff_cold), -0.0949 (ss_cold) % | `signoff run signoff/integ2.toml -j 2`, cpar 1.04 pF |
+| loss_integ2_pct, schematic | 0.0014 (tt), 0.0216 (ss_hot), 0.0249 (ff_cold), -0.0935 (ss_cold) % | `signoff sim ... --schematic`, cpar 1.04 pF |
 
-The testbench takes 42 s for the four corners. The schematic of integ2 carries no estimated wire load, so the extracted
-wiring at B2 and TB (about 0.34 pF, or 3 % of C) lowers fu by about 4 % against the schematic. In the whole filter at
-tt (`signoff sim signoff/hoyladder.toml ac --corner tt --samples 0 -j 1`, and the same with `--schematic`), the
-extracted integ2 gives:
+The testbench takes 42 s for the four corners. The schematic of integ2 carries no estimated wire load, and the extracted
+wiring at B2 and TB is about 0.34 pF, or 3 % of C. integ2's cpar was first 0.7 pF, and the extracted cell's fu then came
+out 4 % under the schematic's, with the trimmed 20 MHz code one lower. cpar is now 1.04 pF (0.7 pF of devices plus the
+extracted wiring), so the drawn fixed part to VSSA is smaller by that wiring. Before that change, the whole filter at tt
+(`signoff sim signoff/hoyladder.toml ac --corner tt --samples 0 -j 1`, and the same with `--schematic`) gave:
 
 | Figure | Extracted integ2 | Schematic integ2 |
 |---|---|---|
@@ -171,3 +172,6 @@ drawn with these PCells alone, because its XMNB keeps its bulk on its source and
 - In the first redraw the bank array, now wider than the range plates, reached under the right corridor, and CT on
   TopMetal1 was shorted to VSSA through the dummies' top plates. `signoff extract signoff/integ2.toml integ2` found
   it, and the corridor is now placed right of the bank.
+- When cpar rose from 0.7 to 1.04 pF for the drawn wiring at B2 and TB (below), xcg shrank and its TopMetal1 inset with
+  it, and the bank's left dummy tabs came within 1.64 um of xcg's plate (TM1.b at (90.96, 103.69), `signoff run
+  signoff/integ2.toml`). The bank now starts at least TM1.b plus 0.1 um past xcg's plate.
