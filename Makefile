@@ -34,7 +34,7 @@ signoff: gds
 test: unit signoff
 
 # outside CI: every crossing corner, whole-filter benches, the sampled ones with 8 samples, and each block's shortest deck
-crossings: deps
+crossings: gds
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSING_CORNERS); do \
 	  for bench in $(CROSSING_BENCHES); do \
