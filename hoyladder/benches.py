@@ -18,6 +18,10 @@ RANGES = {
 SEARCH = {"temp": 27, "vdd": 3.3, "dvdd": 1.2}
 FULL_SCALE_RMS = 0.5 / math.sqrt(2)
 
+# the ladder rings down in well under a microsecond in either range; a 100-point period gave the same THD
+# within 0.01 dB as 200 points and twice the settling (tt, schematic)
+SETTLE = {"20m": 1e-6, "5m": 2e-6}
+
 # a full-scale 1 MHz tone counts as clipped beyond these
 FULL_SCALE_COMPRESSION_DB = 0.5
 FULL_SCALE_THD_DBC = -30.0
@@ -92,6 +96,15 @@ class Bench:
 
     def points(self, params, frequencies, conditions=None, node="v(out)"):
         """Response at a few single frequencies, one small-signal run each in one deck."""
+        if len(frequencies) == 2 and frequencies[0] != frequencies[1]:
+            # the ends of one three-point sweep, so that the operating point is solved once
+            low, high = sorted(frequencies)
+            plot = rawfile.find(self.simulate(f"ac lin 3 {low:g} {high:g}\nwrite RAW {node}", params, conditions), "AC Analysis")
+            freq = np.real(plot["frequency"])
+            if len(freq) != 3 or not (math.isclose(freq[0], low, rel_tol=1e-9) and math.isclose(freq[-1], high, rel_tol=1e-9)):
+                raise rawfile.RawFileError(f"expected a sweep from {low:g} to {high:g} Hz, found {list(freq)}")
+            ends = {low: complex(plot[node][0]), high: complex(plot[node][-1])}
+            return [ends[frequency] for frequency in frequencies]
         body = ["set appendwrite"]
         for frequency in frequencies:
             body += [f"ac lin 1 {frequency:g} {frequency:g}", f"write RAW {node}"]
@@ -113,12 +126,37 @@ class Bench:
         print(f"search {band} code {result.code} after {result.calls} runs (code and dB over target {steps})")
         return result.code
 
-    def cutoff(self, band, code, conditions=None):
+    def series(self, sets, analysis, conditions=None, node="v(out)"):
+        """One small-signal analysis for each parameter set, all in one deck so that the netlist is read once."""
+        sets = [dict(values) for values in sets]
+        if not sets:
+            raise measure.MeasurementError("no parameter sets to simulate")
+        body = ["set appendwrite"]
+        for index, values in enumerate(sets):
+            if index:
+                changed = {key: value for key, value in values.items() if sets[index - 1].get(key) != value}
+                body += [f"alterparam {key}={value}" for key, value in changed.items()] + ["reset"]
+            body += [analysis, f"write RAW {node}"]
+        keys = set().union(*sets)
+        for values in sets:
+            if set(values) != keys:
+                raise measure.MeasurementError(f"parameter sets must name the same parameters, {sorted(values)} against {sorted(keys)}")
+        plots = [plot for plot in self.simulate("\n".join(body), sets[0], conditions) if plot.name == "AC Analysis"]
+        if len(plots) != len(sets):
+            raise rawfile.RawFileError(f"expected {len(sets)} AC plots, found {len(plots)}")
+        return plots
+
+    def cutoffs(self, band, codes, conditions=None):
+        """Cutoff at each code."""
         spec = RANGES[band]
-        freq, h = self.response(
-            {"rng": spec["rng"], "code": code, "acin": 1},
-            f"dec 40 {spec['target'] / 20:g} {spec['target'] * 4:g}", conditions)
-        return measure.cutoff(freq, h, ref_freq=freq[0])
+        codes = list(codes)
+        plots = self.series([{"rng": spec["rng"], "code": code, "acin": 1} for code in codes],
+                            f"ac dec 40 {spec['target'] / 20:g} {spec['target'] * 4:g}", conditions)
+        found = {}
+        for code, plot in zip(codes, plots):
+            freq = np.real(plot["frequency"])
+            found[code] = measure.cutoff(freq, plot["v(out)"], ref_freq=freq[0])
+        return found
 
 
 UPPER_LEVELS = ["integ1", "integ2", "integ3", "itov", "hoyladder"]
@@ -169,41 +207,38 @@ def trim_bench(bench):
         target = spec["target"]
         code = bench.find_code(band)
 
-        fc_mid = bench.cutoff(band, 16, SEARCH)
-        fc_low = bench.cutoff(band, 0, SEARCH)
-        fc_high = bench.cutoff(band, 31, SEARCH)
         neighbours = [c for c in (code - 1, code, code + 1) if 0 <= c <= 31]
+        search = bench.cutoffs(band, [16, 0, 31] + [c for c in neighbours if c not in (16, 0, 31)], SEARCH)
+        fc_mid, fc_low, fc_high = search[16], search[0], search[31]
         for neighbour in neighbours:
-            fc = bench.cutoff(band, neighbour, SEARCH)
-            print(f"{band} at 27 C and 3.3 V code {neighbour} cutoff {fc / 1e6:.4g} MHz")
+            print(f"{band} at 27 C and 3.3 V code {neighbour} cutoff {search[neighbour] / 1e6:.4g} MHz")
         print(f"{band} fixed capacitance share {100 * fc_mid / fc_low:.1f} % of the code-16 total (from fc16 over fc0)")
 
         errors = []
         for temp in (-40, 85):
             for vdd in (3.0, 3.6):
                 conditions = {"temp": temp, "vdd": vdd, "dvdd": 1.08 if vdd < 3.3 else 1.32}
-                fc = bench.cutoff(band, code, conditions)
+                fc = bench.cutoffs(band, [code], conditions)[code]
                 error = 100 * abs(fc - target) / target
                 print(f"{band} held code {code} at {temp} C and {vdd} V cutoff {fc / 1e6:.4g} MHz error {error:.2f} %")
                 errors.append(error)
-        fc_corner = bench.cutoff(band, code)
-        errors.append(100 * abs(fc_corner - target) / target)
-        print(f"{band} held code {code} at the corner cutoff {fc_corner / 1e6:.4g} MHz")
+        at_corner = bench.cutoffs(band, [code] + ([16] if code != 16 else []))
+        errors.append(100 * abs(at_corner[code] - target) / target)
+        print(f"{band} held code {code} at the corner cutoff {at_corner[code] / 1e6:.4g} MHz")
 
         figure(f"fc_err_{band}_pct", measure.worst(errors, "max"))
         figure(f"span_{band}_pct", 100 * min(fc_mid / fc_high - 1, 1 - fc_mid / fc_low))
-        fc_untrimmed = bench.cutoff(band, 16)
-        figure(f"untrimmed_{band}_pct", 100 * (fc_untrimmed - target) / target)
+        figure(f"untrimmed_{band}_pct", 100 * (at_corner[16] - target) / target)
 
 
 def psrr_bench(bench):
     for band, spec in RANGES.items():
         code = bench.find_code(band)
         figures = []
-        for vcm in (1.2, 1.6):
-            base = {"rng": spec["rng"], "code": code, "vcm": vcm}
-            (signal,) = bench.points({**base, "acin": 1}, [1e6])
-            (supply,) = bench.points({**base, "acsup": 1}, [1e6])
+        sets = [{"rng": spec["rng"], "code": code, "vcm": vcm, "acin": signal, "acsup": 1 - signal}
+                for vcm in (1.2, 1.6) for signal in (1, 0)]
+        gains = [complex(plot["v(out)"][0]) for plot in bench.series(sets, "ac lin 1 1e6 1e6")]
+        for vcm, signal, supply in zip((1.2, 1.6), gains[0::2], gains[1::2]):
             value = measure.rejection_db(signal, supply)
             print(f"{band} common mode {vcm} V rejection {value:.2f} dB")
             figures.append(value)
@@ -227,9 +262,9 @@ def tone(bench, band, code, amplitude, frequency, periods, vcm=1.4, probes=()):
     Probed currents come back as (quiescent, waveform over the settled record).
     """
     spec = RANGES[band]
-    settle = 2e-6 if band == "20m" else 4e-6
+    settle = SETTLE[band]
     stop = settle + periods / frequency
-    step = min(1e-9, 1 / frequency / 200)
+    step = min(2e-9, 1 / frequency / 100)
     saved = " ".join(("v(out)",) + tuple(probes))
     body = f"save {saved}\ntran {step:g} {stop:g} 0 {step:g}\nwrite RAW {saved}"
     if probes:
@@ -276,7 +311,7 @@ def thd_bench(bench):
     time, out, currents = tone(bench, "20m", code, 0.5, 1e6, 4, probes=tuple(probes.values()))
     full = measure.thd_dbc(time, out, 1e6, periods=4)
     compression = 20 * math.log10(measure.amplitude(time, out, 1e6, periods=4) / (2 * min(amplitudes)))
-    low = float(np.min(out[np.searchsorted(time, 2e-6):]))
+    low = float(np.min(out[np.searchsorted(time, SETTLE["20m"]):]))
     print(f"20m full-scale 1 MHz: THD {full:.2f} dBc, gain {compression:+.2f} dB against twice the half-scale tone, "
           f"lowest OUT {low:.3f} V")
     print_branches("20m full-scale 1 MHz", probes, currents)
@@ -285,18 +320,6 @@ def thd_bench(bench):
             f"the full-scale 1 MHz tone is clipped ({compression:+.2f} dB, {full:.1f} dBc), so the die fails")
     figure("thd_dbc", measure.worst(values, "max"))
 
-    # full scale at 0.93 of the ripple edge, where the scaled branches peak; nominal runs only, to save time
-    if os.environ.get("SIGNOFF_SEED"):
-        print("full-scale tones near the band edge are run at the nominal corners only, not in mismatch samples")
-        return
-    for band, spec in RANGES.items():
-        band_code = code if band == "20m" else bench.find_code(band)
-        time, out, currents = tone(bench, band, band_code, 0.5, spec["tone"], 12, probes=tuple(probes.values()))
-        edge_thd = measure.thd_dbc(time, out, spec["tone"], periods=12)
-        print(f"{band} full-scale tone at {spec['tone'] / 1e6:.2f} MHz: THD {edge_thd:.2f} dBc, output amplitude "
-              f"{measure.amplitude(time, out, spec['tone'], periods=12):.4f} V")
-        figure(f"thd_edge_{band}_dbc", edge_thd)
-        print_branches(f"{band} full-scale edge", probes, currents)
 
 
 NOISY = {"sg13_hv_nmos": "nsg13_hv_nmos", "sg13_hv_pmos": "nsg13_hv_pmos", "rppd": "nr1", "rhigh": "nr1"}
@@ -371,6 +394,7 @@ def noise_bench(bench):
         if not names:
             raise measure.MeasurementError(f"no {label} found in the netlist")
     shown = split_instances(cells)
+    probes = branches(bench.netlist)
 
     for band, spec in RANGES.items():
         code = bench.find_code(band)
@@ -409,13 +433,17 @@ def noise_bench(bench):
         dynamic_range = 20 * math.log10(FULL_SCALE_RMS / total)
         print(f"{band} small-signal dynamic range {dynamic_range:.2f} dB")
 
-        # the full-scale sine must really come out, at 1 MHz and near the band edge
+        # the full-scale sine must really come out, at 1 MHz and near the band edge, where the scaled branches peak
         gains = bench.points({"rng": spec["rng"], "code": code, "acin": 1}, [1e6, spec["tone"]])
-        for frequency, gain, periods in zip((1e6, spec["tone"]), gains, (4, 12)):
-            time, out, _ = tone(bench, band, code, 0.5, frequency, periods)
+        for frequency, gain, periods, label in zip((1e6, spec["tone"]), gains, (4, 12), ("1mhz", "edge")):
+            time, out, currents = tone(bench, band, code, 0.5, frequency, periods, probes=tuple(probes.values()))
             large = 20 * math.log10(measure.amplitude(time, out, frequency, periods=periods) / 0.5)
             small = 20 * math.log10(abs(gain))
-            print(f"{band} full scale at {frequency / 1e6:.2f} MHz: {large:.2f} dB against {small:.2f} dB small-signal")
+            distortion = measure.thd_dbc(time, out, frequency, periods=periods)
+            print(f"{band} full scale at {frequency / 1e6:.2f} MHz: {large:.2f} dB against {small:.2f} dB small-signal, "
+                  f"THD {distortion:.2f} dBc")
+            figure(f"thd_fs_{label}_{band}_dbc", distortion)
+            print_branches(f"{band} full scale at {frequency / 1e6:.2f} MHz", probes, currents)
             if abs(large - small) > 0.5:
                 raise measure.MeasurementError(
                     f"{band}: a full-scale tone at {frequency / 1e6:.2f} MHz is {large - small:+.2f} dB off its small-signal gain")

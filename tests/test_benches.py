@@ -125,3 +125,75 @@ def test_stab_copy_follows_integ3():
     bench = re.search(r"(?m)^\.param copy_fingers=(\d+)", stab)
     cell = re.search(r"(?im)^Xout\s.*\bfingers=(\d+)", integ3)
     assert bench and cell and bench.group(1) == cell.group(1)
+
+
+class FakePlot:
+    name = "AC Analysis"
+
+    def __init__(self, value):
+        self.value = value
+
+    def __getitem__(self, key):
+        return [self.value]
+
+
+def test_series_alters_only_what_changes(monkeypatch):
+    bench = benches.Bench("series", "", "", "/nonexistent")
+    seen = {}
+
+    def simulate(body, params, conditions=None, repeated=False):
+        seen["body"], seen["params"] = body, params
+        return [FakePlot(1), FakePlot(2), FakePlot(3)]
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    sets = [{"code": 16, "vcm": 1.2}, {"code": 16, "vcm": 1.6}, {"code": 3, "vcm": 1.6}]
+    plots = bench.series(sets, "ac lin 1 1e6 1e6")
+    assert [plot.value for plot in plots] == [1, 2, 3]
+    assert seen["params"] == sets[0]
+    lines = seen["body"].splitlines()
+    assert lines.count("reset") == 2
+    assert "alterparam vcm=1.6" in lines and "alterparam code=3" in lines
+    assert "alterparam code=16" not in lines and lines.count("ac lin 1 1e6 1e6") == 3
+
+
+def test_series_refuses_missing_plots_and_unequal_sets(monkeypatch):
+    bench = benches.Bench("series", "", "", "/nonexistent")
+    monkeypatch.setattr(bench, "simulate", lambda body, params, conditions=None, repeated=False: [FakePlot(1)])
+    with pytest.raises(benches.rawfile.RawFileError):
+        bench.series([{"code": 1}, {"code": 2}], "ac lin 1 1e6 1e6")
+    with pytest.raises(MeasurementError):
+        bench.series([{"code": 1}, {"vcm": 2}], "ac lin 1 1e6 1e6")
+    with pytest.raises(MeasurementError):
+        bench.series([], "ac lin 1 1e6 1e6")
+
+
+class FakeSweep:
+    name = "AC Analysis"
+
+    def __init__(self, freq, values):
+        self.data = {"frequency": freq, "v(out)": values}
+
+    def __getitem__(self, key):
+        return self.data[key]
+
+
+def test_points_takes_two_frequencies_from_one_sweep_in_either_order(monkeypatch):
+    bench = benches.Bench("points", "", "", "/nonexistent")
+    bodies = []
+
+    def simulate(body, params, conditions=None, repeated=False):
+        bodies.append(body)
+        return [FakeSweep(benches.np.array([1e4, 1.0005e7, 2e7]), benches.np.array([1.0, 0.5, 0.25j]))]
+
+    monkeypatch.setattr(bench, "simulate", simulate)
+    assert bench.points({}, [1e4, 2e7]) == [1.0, 0.25j]
+    assert bench.points({}, [2e7, 1e4]) == [0.25j, 1.0]
+    assert all(body.startswith("ac lin 3 10000 2e+07") for body in bodies)
+
+
+def test_points_refuses_a_sweep_with_other_ends(monkeypatch):
+    bench = benches.Bench("points", "", "", "/nonexistent")
+    monkeypatch.setattr(bench, "simulate", lambda body, params, conditions=None, repeated=False:
+                        [FakeSweep(benches.np.array([1e4, 2e7]), benches.np.array([1.0, 0.5]))])
+    with pytest.raises(benches.rawfile.RawFileError):
+        bench.points({}, [1e4, 2e7])

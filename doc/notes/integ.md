@@ -40,7 +40,7 @@ T is computed in benches/blocks/ladder_t.sp from every conductance at A and B, i
 | ss_cold | 1.002 | 1.004 | 1.009 |
 | ff_cold | 0.979 | 0.992 | 0.975 |
 
-Over 12 mismatch seeds at tt (the same deck with the kit's mismatch models) T spreads with a sigma of 2.6, 1.8 and 1.9 %, which is a loss spread of 0.44, 0.18 and 0.21 %. The stab bench prints T from the core's devices alone and so reads 1.03 to 1.11, because the copies' drain conductances at B that the B diode is sized to cover are left out.
+Over 12 mismatch seeds at tt (the same deck with the kit's mismatch models) T spreads with a sigma of 2.6, 1.8 and 1.9 %, which is a loss spread of 0.44, 0.18 and 0.21 %. The stab bench first printed T from the core's devices alone and read 1.03 to 1.11, because the copies' drain conductances at B that the B diode is sized to cover were left out. It now uses this deck's formula for integ1 and integ3 (with the drawn integ2's copies counted as schematic copies of the same finger count), and benches/integ2.sp gives the drawn integ2's loss from its DC gain.
 
 ## Node-A pole and series zero
 
