@@ -612,6 +612,18 @@ def small_row(kit, sheet, row, kind, x, specs, drains, sources=()):
     return devices
 
 
+def switched_array(kit, sheet, x, y, side, tap_y, prefix, weights, lead):
+    """A unit array with its binary switches in a row beneath it; returns the array and the row's span."""
+    nets = [f"{prefix}{k}" for k in range(len(weights))]
+    array = CapArray(kit, sheet, x, y, side, {**{str(k): net for k, net in enumerate(nets)}, "g": "VSSA"})
+    span = (x + 0.5, x + array.width - 0.5)
+    switches = [(SWITCH_W * weight / fingers_of(SWITCH_W * weight), fingers_of(SWITCH_W * weight), net, f"T{k}")
+                for k, (weight, net) in enumerate(zip(weights, nets))]
+    row = switch_row(kit, sheet, span[0] + lead, tap_y, span, switches, nets + ["VSSA"])
+    array.drop(sheet, {net: row.track(k) for k, net in enumerate(nets + ["VSSA"])})
+    return array, span
+
+
 def fixed(kit, sheet, x, y, side):
     """A lone MIM with its Metal5 ring's lower left corner at (x, y)."""
     return Mim(kit, sheet, x + MIM_RING, y + MIM_RING, side)
@@ -724,12 +736,7 @@ def build(path):
     xcg = fixed(kit, sheet, xcv.x1 + 2 * MIM_RING + 0.6, row_c, fine(math.sqrt(SIDE_G ** 2 - SIDE_U ** 2)))
     # the dummies' tie tabs must keep TopMetal1's space from xcg's plate, whose inset follows its side
     bank_x = xcg.x1 + max(MIM_RING + 0.6, TM1_SPACE + 0.1 - xcg.inset)
-    bank = CapArray(kit, sheet, bank_x, row_c, SIDE_U, {"0": "U0", "1": "U1", "2": "U2", "3": "U3", "4": "U4", "g": "VSSA"})
-    span = (bank_x + 0.5, bank_x + bank.width - 0.5)
-    switches = [(SWITCH_W * weight / fingers_of(SWITCH_W * weight), fingers_of(SWITCH_W * weight), f"U{k}", f"T{k}")
-                for k, weight in enumerate((1, 2, 4, 8, 16))]
-    bank_row = switch_row(kit, sheet, span[0] + 6.0, bank_tap, span, switches, ["U0", "U1", "U2", "U3", "U4", "VSSA"])
-    bank.drop(sheet, {net: bank_row.track(k) for k, net in enumerate(["U0", "U1", "U2", "U3", "U4", "VSSA"])})
+    bank, span = switched_array(kit, sheet, bank_x, row_c, SIDE_U, bank_tap, "U", (1, 2, 4, 8, 16), 6.0)
     sheet.box("tm1", bank.exit[0] - 0.82, bank.exit[1], bank.exit[0] + 0.82, tb_y - 1.0)
     sheet.box("tm1", xcv.center()[0] - 1.0, tb_y - 1.0, bank.exit[0] + 0.82, tb_y + 1.0)
     for unit in (xcv, xcg):
@@ -791,12 +798,7 @@ def build(path):
     sheet.via("m3", "m4", vssa_x - 0.15, xcrg.y0 + 2.0, vssa_x + 0.15, xcrg.y0 + 2.5)
     sheet.box("m3", vssa_x - 0.15, 0.3, vssa_x + 0.15, xcrg.y0 + 2.5)
 
-    copies = CapArray(kit, sheet, x0, row_f, SIDE_R, {"0": "R0", "1": "R1", "2": "R2", "3": "R3", "4": "R4", "g": "VSSA"})
-    range_span = (x0 + 0.5, x0 + copies.width - 0.5)
-    range_switches = [(SWITCH_W * weight / fingers_of(SWITCH_W * weight), fingers_of(SWITCH_W * weight), f"R{k}", f"T{k}")
-                      for k, weight in enumerate((0.75, 1.5, 3, 6, 12))]
-    range_row = switch_row(kit, sheet, range_span[0] + 8.0, range_tap, range_span, range_switches, ["R0", "R1", "R2", "R3", "R4", "VSSA"])
-    copies.drop(sheet, {net: range_row.track(k) for k, net in enumerate(["R0", "R1", "R2", "R3", "R4", "VSSA"])})
+    copies, range_span = switched_array(kit, sheet, x0, row_f, SIDE_R, range_tap, "R", (0.75, 1.5, 3, 6, 12), 8.0)
     sheet.box("tm1", copies.exit[0] - 0.82, ct_y, copies.exit[0] + 0.82, copies.exit[1])
     sheet.box("tm1", xcrv[1].center()[0] - 1.0, ct_y - 1.0, ct_x + 0.82, ct_y + 1.0)
     sheet.box("tm1", ct_x - 0.82, 0.3, ct_x + 0.82, ct_y + 1.0)
