@@ -33,7 +33,7 @@ signoff: gds
 
 test: unit signoff
 
-# outside CI: every crossing corner, whole-filter benches, the sampled ones with 8 samples, and each block's shortest deck
+# outside CI: every crossing corner, whole-filter benches, the sampled ones with their nominal run and 8 samples, and each block's shortest deck
 crossings: gds
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSING_CORNERS); do \
@@ -42,9 +42,8 @@ crossings: gds
 	    grep -E '^row |: ' build/crossings/$$bench.$$corner.log | grep -v '^search' | tail -n 4; \
 	  done; \
 	  for bench in $(CROSSING_SAMPLED); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 8 > build/crossings/$$bench.$$corner.mm.log 2>&1 || status=1; \
-	    grep -E '^row ' build/crossings/$$bench.$$corner.log build/crossings/$$bench.$$corner.mm.log; \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 8 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -E '^row ' build/crossings/$$bench.$$corner.log; \
 	  done; \
 	  for deck in $(CROSSING_BLOCKS); do \
 	    $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out build/crossings/$$deck.$$corner \
