@@ -33,22 +33,28 @@ signoff: gds
 
 test: unit signoff
 
-# outside CI: every crossing corner, whole-filter benches, the sampled ones with their nominal run and 8 samples, and each block's shortest deck
+# outside CI: every crossing corner, whole-filter benches, the sampled ones with their nominal run and 8 samples, and each block's shortest deck;
+# the corners run side by side, each in its own folder build/crossings/CORNER with CROSSING_JOBS cores
+CROSSING_JOBS ?= 2
 crossings: gds
-	@mkdir -p build/crossings
-	@status=0; for corner in $(CROSSING_CORNERS); do \
-	  for bench in $(CROSSING_BENCHES); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-	    grep -E '^row |: ' build/crossings/$$bench.$$corner.log | grep -v '^search' | tail -n 4; \
-	  done; \
-	  for bench in $(CROSSING_SAMPLED); do \
-	    signoff sim benches/crossings.toml $$bench --corner $$corner --samples 8 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
-	    grep -E '^row ' build/crossings/$$bench.$$corner.log; \
-	  done; \
-	  for deck in $(CROSSING_BLOCKS); do \
-	    $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out build/crossings/$$deck.$$corner \
-	      > build/crossings/$$deck.$$corner.log 2>&1 && echo "$$deck $$corner ran" || { echo "$$deck $$corner FAILED"; status=1; }; \
-	  done; \
+	@$(MAKE) --no-print-directory -O -j $(words $(CROSSING_CORNERS)) $(addprefix crossing-,$(CROSSING_CORNERS))
+
+crossing-%:
+	@mkdir -p build/crossings/$*
+	@status=0; corner=$*; dir=build/crossings/$$corner; \
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner -j $(CROSSING_JOBS) --out $$dir/$$bench \
+	    > $$dir/$$bench.log 2>&1 || status=1; \
+	  grep -E '^row |: ' $$dir/$$bench.log | grep -v '^search' | sed "s/^/$$corner /" | tail -n 4; \
+	done; \
+	for bench in $(CROSSING_SAMPLED); do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 8 -j $(CROSSING_JOBS) --out $$dir/$$bench \
+	    > $$dir/$$bench.log 2>&1 || status=1; \
+	  grep -E '^row ' $$dir/$$bench.log | sed "s/^/$$corner /"; \
+	done; \
+	for deck in $(CROSSING_BLOCKS); do \
+	  $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out $$dir/$$deck \
+	    > $$dir/$$deck.log 2>&1 && echo "$$corner $$deck ran" || { echo "$$corner $$deck FAILED"; status=1; }; \
 	done; exit $$status
 
 clean:

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import measure, noise, rawfile, spice, trim
+from . import measure, model, noise, rawfile, spice, trim
 
 ROOT = spice.ROOT
 RANGES = {
@@ -25,6 +25,9 @@ SETTLE = {"20m": 1e-6, "5m": 2e-6}
 # a full-scale 1 MHz tone counts as clipped beyond these
 FULL_SCALE_COMPRESSION_DB = 0.5
 FULL_SCALE_THD_DBC = -30.0
+
+FIXTURE = ROOT / "benches" / "fixture.inc"
+MODEL_FIXTURE = ROOT / "benches" / "model_blocks.inc"
 
 SOURCES = """
 vvdda vdda_s 0 dc {vdd} ac {acsup}
@@ -55,7 +58,7 @@ class Bench:
             os.environ["SIGNOFF_DIR"],
         )
 
-    def deck(self, body, params, conditions=None):
+    def deck(self, body, params, conditions=None, fixture_path=FIXTURE, sources=SOURCES):
         header = self.header
         if conditions:
             header = re.sub(r"(?m)^\.temp .*$", f".temp {conditions['temp']}", header)
@@ -69,8 +72,8 @@ class Bench:
             header,
             self.netlist,
             param_line,
-            fixture(self.netlist),
-            SOURCES,
+            fixture(self.netlist, fixture_path),
+            sources,
             ".control",
             "set noaskquit",
             body,
@@ -79,14 +82,14 @@ class Bench:
             "",
         ])
 
-    def simulate(self, body, params, conditions=None, repeated=False):
+    def simulate(self, body, params, conditions=None, repeated=False, **deck):
         self.runs += 1
         name = f"{self.name}{self.runs:02d}"
         raw = self.folder / f"{name}.raw"
         body = body.replace("RAW", str(raw))
         if raw.exists():
             raw.unlink()
-        spice.run(self.deck(body, params, conditions), self.folder, name)
+        spice.run(self.deck(body, params, conditions, **deck), self.folder, name)
         return rawfile.read(raw, repeated=repeated)
 
     def response(self, params, sweep, conditions=None, node="v(out)"):
@@ -126,7 +129,7 @@ class Bench:
         print(f"search {band} code {result.code} after {result.calls} runs (code and dB over target {steps})")
         return result.code
 
-    def series(self, sets, analysis, conditions=None, node="v(out)"):
+    def series(self, sets, analysis, conditions=None, node="v(out)", **deck):
         """One small-signal analysis for each parameter set, all in one deck so that the netlist is read once."""
         sets = [dict(values) for values in sets]
         if not sets:
@@ -141,7 +144,7 @@ class Bench:
         for values in sets:
             if set(values) != keys:
                 raise measure.MeasurementError(f"parameter sets must name the same parameters, {sorted(values)} against {sorted(keys)}")
-        plots = [plot for plot in self.simulate("\n".join(body), sets[0], conditions) if plot.name == "AC Analysis"]
+        plots = [plot for plot in self.simulate("\n".join(body), sets[0], conditions, **deck) if plot.name == "AC Analysis"]
         if len(plots) != len(sets):
             raise rawfile.RawFileError(f"expected {len(sets)} AC plots, found {len(plots)}")
         return plots
@@ -167,11 +170,12 @@ def defined(netlist):
     return {match.lower() for match in re.findall(r"(?im)^\.subckt\s+(\S+)", netlist)}
 
 
-def fixture(netlist):
-    """benches/fixture.inc with its cell includes, less those that the netlist defines (a drawn cell's extraction)."""
+def fixture(netlist, path=None):
+    """A fixture (benches/fixture.inc by default) with its cell includes, less those that the netlist defines
+    (a drawn cell's extraction)."""
     present = defined(netlist)
     lines = []
-    for line in (ROOT / "benches" / "fixture.inc").read_text().splitlines():
+    for line in pathlib.Path(path or FIXTURE).read_text().splitlines():
         match = INCLUDE.match(line.strip())
         if match and match.group(1).lower() in present:
             continue
@@ -465,7 +469,91 @@ def noise_listing(path):
     return values
 
 
-BENCHES = {"ac": ac_bench, "trim": trim_bench, "psrr": psrr_bench, "thd": thd_bench, "noise": noise_bench}
+# block runs for the model: one AC run for each injection, all in one deck of benches/model_blocks.inc
+MODEL_SELECTORS = ("acin", "ja1", "jb1", "ja2", "jb2", "ja3", "jb3", "js")
+COPY_PROBES = {
+    "integ1": {"to2": "i(vp12)"},
+    "integ2": {"to1": "i(vp21)", "to3": "i(vp23)"},
+    "integ3": {"to2": "i(vp32)", "out": "i(vp3s)"},
+}
+MODEL_VECTORS = ("v(a1)", "v(b1)", "v(a2)", "v(b2)", "v(a3)", "v(b3)", "v(out)", "i(vpv)",
+                 "i(vp12)", "i(vp21)", "i(vp23)", "i(vp32)", "i(vp3s)")
+MODEL_SWEEP = "ac dec 20 10k 200Meg"
+
+
+def fingers(netlist, cell, instance):
+    """The fingers= of one icopy instance inside a cell's schematic text."""
+    text = levels(netlist)
+    body = re.search(rf"(?ims)^\.subckt\s+{cell}\b(.*?)^\.ends", text)
+    if not body:
+        raise measure.MeasurementError(f"no schematic of {cell} in the netlist")
+    line = re.search(rf"(?im)^{instance}\s.*\bicopy\b.*?\bfingers=(\d+)", body.group(1))
+    if not line:
+        raise measure.MeasurementError(f"no icopy {instance} with fingers= in {cell}")
+    return int(line.group(1))
+
+
+def block_ladder(bench, band, code):
+    """The ladder model of this corner, band and code, fitted from the block runs."""
+    spec = RANGES[band]
+    sets = [{"rng": spec["rng"], "code": code, **{key: int(key == run) for key in MODEL_SELECTORS}}
+            for run in MODEL_SELECTORS]
+    plots = bench.series(sets, MODEL_SWEEP, node=" ".join(MODEL_VECTORS), fixture_path=MODEL_FIXTURE, sources="")
+    runs = dict(zip(MODEL_SELECTORS, plots))
+    freq = np.real(runs["acin"]["frequency"])
+    # the parameters are taken over the band from a twentieth of the cutoff to the stopband edge
+    window = (spec["target"] / 20, spec["stop"])
+    for name, plot in runs.items():
+        if not np.array_equal(np.real(plot["frequency"]), freq):
+            raise rawfile.RawFileError(f"block run {name} has another frequency sweep")
+    # the own copy only splits the conductance at B into the core's and the termination's
+    own = {"integ1": fingers(bench.netlist, "integ1", "xown") / fingers(bench.netlist, "integ1", "xto2"),
+           "integ2": 0.0,
+           "integ3": fingers(bench.netlist, "integ3", "xown") / fingers(bench.netlist, "integ3", "xto2")}
+    integrators = []
+    for number in (1, 2, 3):
+        name = f"integ{number}"
+        at_a, at_b = runs[f"ja{number}"], runs[f"jb{number}"]
+        nodes = (f"v(a{number})", f"v(b{number})")
+        integrators.append(model.fit_integrator(
+            name, freq, tuple(at_a[node] for node in nodes), tuple(at_b[node] for node in nodes),
+            {copy: at_b[probe] for copy, probe in COPY_PROBES[name].items()}, own[name], window))
+    return model.Ladder(model.fit_vtoi(freq, runs["acin"]["i(vpv)"], window), *integrators,
+                        model.fit_itov(freq, runs["js"]["v(out)"], window))
+
+
+def print_ladder(band, ladder):
+    print(f"{band} model vtoi: Gv {1e6 * ladder.vtoi.gv:.2f} uS, pole {1e-6 / (2 * math.pi * ladder.vtoi.tau_v):.4g} MHz"
+          if ladder.vtoi.tau_v > 0 else f"{band} model vtoi: Gv {1e6 * ladder.vtoi.gv:.2f} uS, no pole found")
+    for integ in (ladder.integ1, ladder.integ2, ladder.integ3):
+        copies = ", ".join(f"{name} {1e3 * value:.4f} mS delay {1e12 * integ.delays[name]:.0f} ps"
+                           for name, value in integ.copies.items())
+        print(f"{band} model {integ.name}: Gm {1e3 * integ.gm:.4f} mS, gm_ab {1e3 * integ.gm_ab:.4f} mS, "
+              f"G_A {1e3 * integ.g_a:.4f} mS, C_A {1e15 * integ.c_a:.1f} fF, G_D {1e6 * integ.g_d:.2f} uS, "
+              f"own copy {1e3 * integ.g_own:.4f} mS, C_B {1e12 * integ.c_b:.4f} pF, tau_B {1e12 * integ.tau_b:.1f} ps, "
+              f"C_ab {1e15 * integ.c_ab:.1f} fF, C_fb {1e15 * integ.c_fb:.1f} fF, "
+              f"T {integ.t:.4f}, copies {copies}")
+    print(f"{band} model itov: Z {ladder.itov.z:.1f} Ohm, a1 {1e12 * ladder.itov.a1:.1f} ps, "
+          f"a2 {1e24 * ladder.itov.a2:.0f} ps^2")
+
+
+def model_bench(bench):
+    for band, spec in RANGES.items():
+        code = bench.find_code(band)
+        freq, h = bench.response({"rng": spec["rng"], "code": code, "acin": 1}, "dec 50 10k 200Meg")
+        ladder = block_ladder(bench, band, code)
+        print_ladder(band, ladder)
+        h_model = ladder.response(freq)
+        fc = measure.cutoff(freq, h)
+        fc_model = measure.cutoff(freq, h_model)
+        for label, response, cut in (("transistors", h, fc), ("model", h_model, fc_model)):
+            print(f"{band} code {code} {label}: cutoff {cut / 1e6:.4f} MHz, passband gain "
+                  f"{measure.gain_db(freq, response, 10e3):.3f} dB, ripple {measure.ripple(freq, response, cut):.3f} dB, "
+                  f"attenuation {measure.attenuation(freq, response, spec['stop']):.2f} dB")
+        figure(f"fc_err_{band}_pct", 100 * abs(fc_model - fc) / fc)
+
+
+BENCHES = {"ac": ac_bench, "trim": trim_bench, "psrr": psrr_bench, "thd": thd_bench, "noise": noise_bench, "model": model_bench}
 
 
 def main(argv=None):
@@ -476,7 +564,7 @@ def main(argv=None):
     bench = Bench.from_signoff(argv[0])
     try:
         BENCHES[argv[0]](bench)
-    except (spice.SimulationError, rawfile.RawFileError, measure.MeasurementError, trim.TrimError, KeyError) as error:
+    except (spice.SimulationError, rawfile.RawFileError, measure.MeasurementError, model.ModelError, trim.TrimError, KeyError) as error:
         print(f"{argv[0]} failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -1,0 +1,260 @@
+"""The ladder model: the filter's response from the small-signal parameters of its blocks.
+
+The ladder (architecture, "Ladder and integrator"), in normalised time and before node scaling:
+
+    I1 = (Is - I1 - I2) / (s c1),   I2 = (I1 - I3) / (s c2),   I3 = (I2 - I3) / (s c3)
+
+Each integrator is the complementary cell: a node A with admittance Y_A = G_A + s C_A, a node B with
+Y_B = G_D + g_own + s C_B / (1 + s tau_B), an inverter from A to B of transconductance gm_ab and the feedback
+pair from B to A of transconductance Gm. The currents injected at A and B are
+
+    i_A = Y_A v_A + Gm v_B
+    i_B = gm_ab v_A + Y_B v_B
+
+so that, with P = gm_ab / Y_A the node-A pole,
+
+    v_B = (i_B - P i_A) / (Y_B - P Gm)
+
+where gm_ab and Gm lose s C_ab and s C_fb to their gate-drain capacitances, and each output copy j delivers i_j = -g_j v_B / (1 + s tau_j) into its load, tau_j being the excess phase of its
+long channel (about 0.1 to 0.2 ns in the block runs). The cancellation gain is T = P(0) Gm / G_D: at T = 1
+node B is a pure integrating capacitance, and the own copy g_own of integ1 and integ3 is the ladder's termination.
+tau_B is the series time constant of the bank, its zero. vtoi gives Is = Gv(s) (v_INP - v_INN) with
+Gv = gv / (1 + s tau_v), and itov gives OUT = Z(s) i_S with Z = z / (1 + a1 s + a2 s^2), its closed loop.
+
+The parameters come from block runs (hoyladder.benches, model) and are fitted here from the admittances that those
+runs measure. No circuit solver is used: the three equations are solved by substitution from the load end.
+"""
+
+import dataclasses
+import math
+
+import numpy as np
+
+# the ladder's normalised element values and the cutoff of its 1 dB ripple edge
+G_VALUES = (2.0236, 0.9941, 2.0236)
+RIPPLE_EDGE_HZ = {"20m": 18.26e6, "5m": 4.57e6}
+
+
+class ModelError(ValueError):
+    pass
+
+
+@dataclasses.dataclass
+class Integrator:
+    name: str
+    gm: float          # feedback pair, B to A (S)
+    gm_ab: float       # inverter, A to B (S)
+    g_a: float         # conductance at A (S)
+    c_a: float         # capacitance at A (F)
+    g_d: float         # conductance at B besides the own copy (S)
+    c_b: float         # integrating capacitance at B (F)
+    tau_b: float       # series time constant of the bank at B, its zero (s)
+    copies: dict       # output copies into other blocks: name -> transconductance (S)
+    g_own: float = 0.0 # own copy back into B, the termination (S)
+    c_ab: float = 0.0  # gate-drain capacitance of the inverter, A to B (F)
+    c_fb: float = 0.0  # gate-drain capacitance of the feedback pair, B to A (F)
+    delays: dict = dataclasses.field(default_factory=dict)  # each copy's excess phase as a delay (s)
+
+    @property
+    def t(self):
+        """The cancellation gain T at DC."""
+        return self.gm * self.gm_ab / (self.g_a * self.g_d)
+
+    def node_a(self, s):
+        """P: the current gain from A to B, with the parasitic pole of node A and the inverter's feedthrough."""
+        return (self.gm_ab - s * self.c_ab) / (self.g_a + s * self.c_a)
+
+    def feedback(self, s):
+        """Gm, less the feedback pair's feedthrough."""
+        return self.gm - s * self.c_fb
+
+    def node_b(self, s):
+        """Y_B: conductance, termination and the integrating capacitance behind the bank's series resistance."""
+        return self.g_d + self.g_own + s * self.c_b / (1 + s * self.tau_b)
+
+    def b_voltage(self, s, i_a, i_b):
+        """v_B = (i_B - P i_A) / (Y_B - P Gm)."""
+        p = self.node_a(s)
+        return (i_b - p * i_a) / (self.node_b(s) - p * self.feedback(s))
+
+    def gain(self, name, s):
+        """g_j / (1 + s tau_j): copy j's transconductance with the excess phase of its long channel."""
+        return self.copies[name] / (1 + s * self.delays.get(name, 0.0))
+
+    def copy(self, name, s, v_b):
+        """The current that copy `name` delivers into its load."""
+        return -self.gain(name, s) * v_b
+
+
+@dataclasses.dataclass
+class Vtoi:
+    gv: float          # differential transconductance into A1 at DC (S)
+    tau_v: float       # its pole (s)
+
+    def current(self, s):
+        return self.gv / (1 + s * self.tau_v)
+
+
+@dataclasses.dataclass
+class Itov:
+    z: float           # transimpedance from S to OUT at DC (Ohm)
+    a1: float          # closed-loop response 1 / (1 + a1 s + a2 s^2)
+    a2: float
+
+    def voltage(self, s):
+        return self.z / (1 + self.a1 * s + self.a2 * s * s)
+
+
+@dataclasses.dataclass
+class Ladder:
+    vtoi: Vtoi
+    integ1: Integrator  # copies: to2 (into A2)
+    integ2: Integrator  # copies: to1 (into B1), to3 (into A3)
+    integ3: Integrator  # copies: to2 (into B2), out (into S)
+    itov: Itov
+
+    def response(self, freq):
+        """OUT over the differential input at each frequency (Hz)."""
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        i1, i2, i3 = self.integ1, self.integ2, self.integ3
+        # integ3: A3 takes x2's copy, B3 only its own copy:  v_B3 = r3 v_B2
+        r3 = i3.b_voltage(s, i_a=i2.copy("to3", s, 1.0), i_b=0.0)
+        # integ2: A2 takes x1's copy, B2 takes x3's copy:  v_B2 = r2 v_B1
+        z2 = 1 / (i2.node_b(s) - i2.node_a(s) * i2.feedback(s))
+        r2 = z2 * i2.node_a(s) * i1.gain("to2", s) / (1 + z2 * i3.gain("to2", s) * r3)
+        # integ1: A1 takes Is, B1 takes x2's copy and its own
+        z1 = 1 / (i1.node_b(s) - i1.node_a(s) * i1.feedback(s))
+        v_b1 = -z1 * i1.node_a(s) * self.vtoi.current(s) / (1 + z1 * i2.gain("to1", s) * r2)
+        i_s = i3.copy("out", s, r3 * r2 * v_b1)
+        return self.itov.voltage(s) * i_s
+
+
+def ideal(f_edge=1.0, t=(1.0, 1.0, 1.0), c_scale=1.0):
+    """The unscaled ladder with unit conductances: the doubly terminated 1 dB Chebyshev with its DC gain of one half.
+
+    t sets each integrator's cancellation gain, c_scale multiplies every integrating capacitance.
+    """
+    wc = 2 * math.pi * f_edge
+
+    def integrator(name, g, copies, own, t_k):
+        return Integrator(name, gm=1.0, gm_ab=1.0, g_a=1.0, c_a=0.0, g_d=1.0 / t_k,
+                          c_b=c_scale * g / wc, tau_b=0.0, copies=copies, g_own=1.0 if own else 0.0)
+
+    return Ladder(
+        Vtoi(gv=1.0, tau_v=0.0),
+        integrator("integ1", G_VALUES[0], {"to2": 1.0}, True, t[0]),
+        integrator("integ2", G_VALUES[1], {"to1": 1.0, "to3": 1.0}, False, t[1]),
+        integrator("integ3", G_VALUES[2], {"to2": 1.0, "out": 1.0}, True, t[2]),
+        Itov(z=1.0, a1=0.0, a2=0.0),
+    )
+
+
+# fitting the block runs
+
+def _finite(name, values):
+    values = np.asarray(values)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError(f"{name}: missing or not finite")
+    return values
+
+
+def _window(freq, window):
+    low, high = window
+    inside = (freq >= low) & (freq <= high)
+    if np.count_nonzero(inside) < 3:
+        raise ModelError(f"fewer than 3 points between {low:g} and {high:g} Hz")
+    return inside
+
+
+def _capacitance(freq, y, inside):
+    """The capacitance of y = g + s c over the fit window, as the median of Im(y) / w."""
+    return float(np.median(y[inside].imag / (2 * np.pi * freq[inside])))
+
+
+def identify(freq, first, second):
+    """The two-node admittances of one integrator from two injection runs.
+
+    first and second are (v_A, v_B) with a unit current injected at A and at B. Returns Y_A, Gm, gm_ab and Y_B at
+    each frequency, from i_A = Y_A v_A + Gm v_B and i_B = gm_ab v_A + Y_B v_B.
+    """
+    va1, vb1 = (_finite("A run", x) for x in first)
+    va2, vb2 = (_finite("B run", x) for x in second)
+    det = va1 * vb2 - vb1 * va2
+    if np.any(np.abs(det) == 0):
+        raise ModelError("the injection runs are not independent")
+    y_a = vb2 / det
+    gm = -va2 / det
+    gm_ab = -vb1 / det
+    y_b = va1 / det
+    return y_a, gm, gm_ab, y_b
+
+
+def _sweep(name, freq):
+    freq = _finite(f"{name} frequencies", freq).real
+    if freq.size < 8 or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ModelError(f"{name}: expected a rising sweep of positive frequencies with at least 8 points")
+    return freq
+
+
+def fit_integrator(name, freq, first, second, copy_currents, own_ratio, window):
+    """Integrator parameters from its block runs.
+
+    copy_currents maps each output copy to its current in the B run. own_ratio is the own copy's fingers over the
+    fingers of the first copy listed (0 for integ2, which has none); it only splits the conductance at B. window is
+    the band (Hz) over which the capacitances and the bank's series resistance are taken.
+    """
+    freq = _sweep(name, freq)
+    inside = _window(freq, window)
+    y_a, gm, gm_ab, y_b = identify(freq, first, second)
+    g_b = float(y_b[0].real)
+    # 1 / (Y_B - G_B) = R_s + 1 / (s C_B): the imaginary part gives C_B, the real part the series resistance
+    z_b = 1 / (y_b - g_b)
+    c_b = float(np.median(-1 / (2 * np.pi * freq[inside] * z_b[inside].imag)))
+    tau_b = float(np.median(z_b[inside].real)) * c_b
+    v_b = _finite(f"{name} B run", second[1])
+    copies = {}
+    delays = {}
+    for copy, current in copy_currents.items():
+        gain = -_finite(f"{name} copy {copy}", current) / v_b
+        copies[copy] = float(gain[0].real)
+        # g / g(s) - 1 = s tau
+        delays[copy] = float(np.median((copies[copy] / gain[inside] - 1).imag / (2 * np.pi * freq[inside])))
+    if not copies:
+        raise ModelError(f"{name}: no output copy")
+    g_own = own_ratio * next(iter(copies.values()))
+    values = dict(gm=float(gm[0].real), gm_ab=float(gm_ab[0].real), g_a=float(y_a[0].real),
+                  c_a=_capacitance(freq, y_a, inside), g_d=g_b - g_own, c_b=c_b, tau_b=tau_b,
+                  c_ab=-_capacitance(freq, gm_ab, inside), c_fb=-_capacitance(freq, gm, inside))
+    for key, value in values.items():
+        if not math.isfinite(value):
+            raise ModelError(f"{name}: {key} is {value}")
+    for key in ("gm", "gm_ab", "g_a", "c_b"):
+        if values[key] <= 0:
+            raise ModelError(f"{name}: {key} is {values[key]:.4g}, a working integrator has it positive")
+    return Integrator(name, copies=copies, g_own=g_own, delays=delays, **values)
+
+
+def fit_vtoi(freq, current, window):
+    """Gv and its pole from the current into A1 per volt of differential input."""
+    freq = _sweep("vtoi", freq)
+    current = _finite("vtoi current", current)
+    inside = _window(freq, window)
+    gv = float(current[0].real)
+    # gv / Gv(s) - 1 = s tau_v
+    ratio = gv / current[inside] - 1
+    tau_v = float(np.median(ratio.imag / (2 * np.pi * freq[inside])))
+    return Vtoi(gv, tau_v)
+
+
+def fit_itov(freq, voltage, window):
+    """Transimpedance and its second-order closed loop from OUT per ampere into S."""
+    freq = _sweep("itov", freq)
+    voltage = _finite("itov response", voltage)
+    inside = _window(freq, window)
+    z = float(voltage[0].real)
+    w = 2 * np.pi * freq[inside]
+    # z / Z(s) - 1 = a1 s + a2 s^2: a1 from the imaginary part, a2 from the real part, each relative to its size
+    rhs = z / voltage[inside] - 1
+    a1 = float(np.median(rhs.imag / w))
+    a2 = float(np.median(-rhs.real / w ** 2))
+    return Itov(z, a1, a2)
