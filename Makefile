@@ -5,7 +5,7 @@ CROSSING_BENCHES := func stab startup power
 CROSSING_SAMPLED := ac trim
 CROSSING_BLOCKS := bias_op lshift_tran vtoi_dc itov_ac ladder_ac
 
-.PHONY: all deps response plots gmid gds unit signoff test crossings clean
+.PHONY: all deps response plots gmid gds unit signoff test crossings model-mismatch clean
 
 all: response
 
@@ -56,6 +56,13 @@ crossing-%:
 	  $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out $$dir/$$deck \
 	    > $$dir/$$deck.log 2>&1 && echo "$$corner $$deck ran" || { echo "$$corner $$deck FAILED"; status=1; }; \
 	done; exit $$status
+
+# outside CI: the model's block runs in 8 mismatch samples at one corner
+MODEL_CORNER ?= tt
+model-mismatch: gds
+	@mkdir -p build/model_mismatch
+	signoff sim benches/model_mismatch.toml spread --corner $(MODEL_CORNER) --samples 8 -j $(CROSSING_JOBS) \
+	  --out build/model_mismatch/$(MODEL_CORNER) | tee build/model_mismatch/$(MODEL_CORNER).log
 
 clean:
 	rm -rf build

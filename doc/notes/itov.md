@@ -8,11 +8,11 @@ With ENH low, itov shunts IB and pulls OUT to VSSA, and every gate of the amplif
 
 | figure | tt | ss_hot | ff_cold | ss_cold | deck |
 |---|---|---|---|---|---|
-| tia_pm_deg, 1 pF | 63.2 | 66.6 | 56.5 | 56.5 | stab.sp |
-| tia_pm_deg, wire only | 84.2 | 84.9 | 77.6 | 82.2 | stab.sp |
-| loop crossover, 1 pF (MHz) | 101 | 79 | 131 | 123 | stab.sp |
-| closed-loop bandwidth, 1 pF (MHz) | 184 | 161 | 209 | 208 | stab.sp |
-| closed-loop peaking (dB) | 0.93 | 0.65 | 1.24 | 1.75 | stab.sp |
+| tia_pm_deg, 1 pF | 57.2 | 64.5 | 51.1 | 47.7 | stab.sp |
+| tia_pm_deg, wire only | 88.3 | 93.6 | 74.2 | 72.3 | stab.sp |
+| loop crossover, 1 pF (MHz) | 127.9 | 102.0 | 156.2 | 150.1 | stab.sp |
+| closed-loop bandwidth, 1 pF (MHz) | 194.7 | 170.5 | 220.7 | 220.0 | stab.sp |
+| closed-loop peaking (dB) | 0.97 | 0.75 | 1.24 | 1.78 | stab.sp |
 | transimpedance (kOhm) | 5.59 | 6.20 | 4.99 | 4.99 | itov_ac.sp |
 | phase at 20 MHz (deg) | -14.3 | -17.8 | -11.3 | -12.0 | itov_ac.sp |
 | quiescent VDDA current (uA) | 136 | 125 | 153 | 124 | itov_ac.sp |
@@ -22,7 +22,7 @@ With ENH low, itov shunts IB and pulls OUT to VSSA, and every gate of the amplif
 | OUT with ENH low against 90 uA (mV) | 13 | 18 | 9 | 12 | itov_tran.sp |
 | VDDA current with ENH low (uA) | 0.0008 | 0.001 | 0.0008 | 0.0007 | itov_tran.sp |
 
-All figures are schematic. The phase at 20 MHz and the bandwidth with 1 pF are those of the first circuit at ss_hot (-17.9 degrees, 153 MHz). The S offset is systematic: XMIA delivers 8.6 uA and XMIB sinks 7.9 uA at tt, and the difference unbalances the input pair. The 17 MHz distortion is generated in itov and is not filtered by the ladder. At ss_hot the amplifier adds 171 uV rms and the feedback resistor 84 uV rms to the output noise of the whole filter in the 20 MHz range (88 and 42 uV in the 5 MHz range), from the noise table at code 16. The input pair leads, then the mirror and the floating-source currents.
+The stab.sp rows come from the whole `signoff run signoff/hoyladder.toml` of 2026-12-23 at commit 1db11c2 (schematic, with the extracted integ2 in the filter that sets VINT and VN), the others from the block decks named, schematic. The phase at 20 MHz and the bandwidth with 1 pF are those of the first circuit at ss_hot (-17.9 degrees, 153 MHz). The S offset is systematic: XMIA delivers 8.6 uA and XMIB sinks 7.9 uA at tt, and the difference unbalances the input pair. The 17 MHz distortion is generated in itov and is not filtered by the ladder. At ss_hot the amplifier adds 167 uV rms and the feedback network 88 uV rms to the output noise of the whole filter in the 20 MHz range, from the revised noise table in doc/notes/noise.md (trimmed code, the whole run of 2026-12-23). The input pair leads, then the mirror and the floating-source currents.
 
 ## Design failures
 
@@ -33,3 +33,5 @@ With the class-AB stage and 200 fF of compensation, tia_pm_deg was 42.1 at tt (s
 Before the bias nodes were decoupled, the amplifier added 236 uV rms to the whole filter's output noise at ss_hot (20 MHz range), of which 139 uV came from the device feeding the cascode gate stack and 81 uV from the stack's triode device. The decoupling brought it to 171 uV (noise table, schematic).
 
 With ENH low the amplifier first drew 5.2 uA at ff_cold (IB-off operating point, schematic), through GP, XMAP and the input pair as described above. With every gate driven off it draws under 1 nA. With 90 uA still flowing into S, the 4 um pull-down let OUT rise to 45 mV at ss_hot, so it was widened to 10 um (itov_tran.sp).
+
+The first stability bench biased its copy of integ3's output copy from a diode of the old copy unit, and its loops shared VN and VINT with the closed-loop run, whose 1 A AC probe current moved both. It reported 56.5 to 66.6 degrees. The bench now takes VN and VINT from the filter through stiff copies (EVN, EVINT) and biases each loop's copy from a diode of the same copy, whose finger count (copy_fingers) a unit test holds equal to integ3's Xout. With that bench the margin is 47.7 degrees at ss_cold, 2.7 degrees over the specification's 45, and 52.8 to 63.2 degrees over the mismatch samples at tt and at the crossings (doc/crossings.md).

@@ -31,3 +31,20 @@ The bench's own run at tt (`signoff sim signoff/hoyladder.toml model --corner tt
 ## The fault that moves the model
 
 tests/faults/integ1_own_copy.patch gives integ1's own copy, the source termination, five fingers instead of six. In a scratch run of the patched copy at ss_hot the transistors' 20 MHz ripple rose from 1.255 to 1.615 dB (ripple_20m is missed, 1.5 dB), and the model's from 1.335 to 1.725 dB, its passband gain from -0.47 to +0.29 dB; model_fc_20m stayed met (0.15 %), as a model that follows its block runs should. It is the [[fault]] integ1_own_copy of signoff/hoyladder.toml, caught by spec:ripple_20m.
+
+## Mismatch
+
+`make model-mismatch` (benches/model_mismatch.toml, hoyladder/spread.py) runs the model's block runs in the kit's 8 fixed-seed mismatch samples at one corner (MODEL_CORNER, tt by default) at code 16 and prints, for each sample, the fitted model's cutoff and ripple, each integrator's T and the ratio of the two measured copies of integ2 and of integ3. A sample's block runs draw their own mismatch, which is not the draw of the same sample in the whole filter's runs, so only the spreads compare.
+
+Run of 2026-12-23, `make model-mismatch CROSSING_JOBS=3` at tt, model from schematic block runs with the extracted integ2, 1.2 minutes:
+
+| figure | 20 MHz range | 5 MHz range |
+|---|---|---|
+| model ripple at code 16 (dB), 8 samples | 1.161 to 1.219, sigma 0.021 | 1.011 to 1.048, sigma 0.012 |
+| transistors' ripple_20m_mm / ripple_5m_mm (dB), 8 samples trimmed, whole run | 1.062 to 1.226 | 1.010 to 1.070 |
+| model cutoff at code 16 (MHz), 8 samples | 18.76 to 19.95, sigma 0.39 | 4.72 to 5.02, sigma 0.10 |
+| integ2 copy ratio to3 / to1 | 1.792 to 1.808, sigma 0.0057 | same runs |
+| integ3 copy ratio out / to2 | 0.991 to 1.017, sigma 0.0072 | same runs |
+| T of integ1 / integ2 / integ3, sigma | 0.053 / 0.016 / 0.045 | same runs |
+
+The model's ripple spread lies inside the transistors' and is narrower, since the model's samples are untrimmed and at one code and its parameters are taken at 10 kHz and over the band only. The spread of T of integ1 and integ3 is wider than the stab bench's in the whole run (sigma 0.013 and 0.015 over its 8 samples at tt) because the model splits the conductance at B between the core and the own copy by finger count, and mismatch between the own copy and the measured copy moves that split. The conductance left at B, which sets the loss, is measured whole and does not depend on the split.
