@@ -17,7 +17,8 @@ response: deps
 
 # refreshes the committed plot
 plots: deps
-	$(PYTHON) -m hoyladder.response --corner tt --plot doc/response.png
+	$(PYTHON) -m hoyladder.response --corner tt --plot doc/response.png --trim-plot doc/trim_codes.png \
+	  --noise-plot doc/noise_spectrum.png
 
 gmid: deps
 	$(PYTHON) -m hoyladder.gmid

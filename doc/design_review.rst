@@ -28,10 +28,10 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
    * - R2
      - Parasitics at node B add about 14 % of C as fixed capacitance, and the span falls short of 30 %.
      - Serious
-     - Bank values are totals at B. The fixed part to VSSA is 0.126 C less an estimate of the parasitics,
-       units are 0.0225 C, and the RANGE copies leave node B through a top-plate switch in the 20 MHz range.
-     - ``trim`` prints span and the fixed share (fc16 over fc0). Rows ``span_20m``, ``span_5m``. The extracted
-       integ2 is not drawn yet (open).
+     - Bank values are totals at B. The fixed part is 0.44 C to VINT and 0.186 C to VSSA less the parasitics
+       at B, units are 0.0225 C, and the RANGE copies leave node B through a top-plate switch in the 20 MHz range.
+     - ``trim`` prints span and the fixed share (fc16 over fc0), with the extracted integ2 in the filter.
+       Rows ``span_20m``, ``span_5m``.
    * - R3
      - A five-step search can stop a whole unit off the target.
      - Serious
@@ -49,7 +49,8 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
      - The output stage's pole moves the cutoff and was left out of the model.
      - Serious
      - itov has its own amplifier with Cf across Rf, and its loop is shown in AC.
-     - ``stab`` prints ``tia_pm_deg`` and ``tia_bw_mhz``. The model is not built yet (open).
+     - ``stab`` prints ``tia_pm_deg`` and ``tia_bw_mhz``. The model takes itov's closed loop from its block run
+       as a second-order term (``model`` bench). Rows ``model_fc_20m``, ``model_fc_5m``.
    * - R6
      - A fully-on thick-oxide switch can show negative thermal noise, so .noise reads low.
      - Serious

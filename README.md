@@ -11,45 +11,70 @@ bias -> IB -> rail -> VINT (integrators), VN (itov reference)
 DVDD pins EN, RANGE, TRIM[4:0] -> lshift -> ENH, RANGEH, TRIMH[4:0] at VDDA level
 ```
 
-The ladder is node-scaled. The core currents of the three integrators are x1/1.25, x2/2 and x3, and every integrator takes its inputs at half scale, so no core branch peaks above 1.04 times the full-scale output current (45 uA) in the passband. Each integrating capacitor is a bank between node B and the rails, with half of its fixed part returned to VINT so that node B follows the core's own level. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch.
+Full scale is 90 uA peak of signal current at the summing node S, which itov turns into 0.5 V peak at OUT through 5.6 kOhm. The ladder is node-scaled: node B of integ1 works at the scale of the input current Is, integ2's at twice it and integ3's at 1.8 times, and each integrator's capacitor follows from its own copy's gm (C = g Gm / wc). Every device whose gate sits on a node B repeats one long unit finger (b, 1.75/1.2 um NMOS and 4.2/0.8 um PMOS) at gm/ID 8, so copy ratios are finger counts. The B diode and feedback pairs, which only hold node B and cancel its conductance, are one or two units against copies of six to eighteen, and the node-A devices repeat a short unit (a) so that the node-A pole stays near 1 GHz. Each integrating capacitor is a bank between node B and the rails with 0.44 of its value returned to VINT, behind a small rppd resistor whose zero (0.2 ns) offsets the node-A pole. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch. integ2 is drawn and every whole-filter row is taken with its extracted netlist.
 
 ## Results
 
-The table gives every locked row from the whole `.ci/run` of 2026-12-23 on a clean clone (8 cores, 1204 s; a later whole run of the final tree gave the same figures in 1190 s), with every block simulated as its schematic (kit junction areas and estimated wire loads, no layout extracted). Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models. Stretch rows, which gate nothing, stood at 1.21 dB and 1.15 dB of ripple (1.0 dB asked), and 40.9 dB and 35.3 dB of supply rejection (40 dB asked).
+The table lists every row of signoff/hoyladder.toml. Each whole-filter figure is simulated with the extracted integ2 and every other block as its schematic (kit junction areas and estimated wire loads); signoff's own tables call these runs schematic. Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models, each trimmed as a die is. Stretch rows gate nothing. The model rows compare hoyladder/model.py, fitted from block runs at the same corner, with the transistors (doc/notes/model.md).
 
-| row | limit | worst | at | range over the runs | status |
-|---|---|---|---|---|---|
-| func_tt | at least -1, at most 1 | -0.2246 dB | tt |  | met |
-| func | at least -1, at most 1 | -0.2582 dB | ss_hot | -0.258 to -0.164 | met |
-| ripple_20m | at most 1.5 | 1.21 dB | ss_hot | 1.16 to 1.21 | met |
-| ripple_5m | at most 1.5 | 1.154 dB | ff_cold | 1.1 to 1.15 | met |
-| ripple_20m_mm | at most 1.5 | 1.559 dB | tt sample 5 | 1.17 to 1.56 | missed |
-| ripple_5m_mm | at most 1.5 | 1.432 dB | tt sample 1 | 1.19 to 1.43 | met |
-| fc_20m | at most 5 | 2.012 % | ss_hot | 1.09 to 2.01 | met |
-| fc_5m | at most 5 | 2.035 % | ff_cold | 1.33 to 2.03 | met |
-| fc_20m_mm | at most 5 | 4.724 % | tt sample 4 | 0.385 to 4.72 | met |
-| fc_5m_mm | at most 5 | 5.757 % | tt sample 4 | 1.05 to 5.76 | missed |
-| span_20m | at least 30 | 32.72 % | ff_cold | 32.7 to 33.2 | met |
-| span_5m | at least 30 | 35.14 % | ss_cold | 35.1 to 35.7 | met |
-| atten_20m | at least 30 | 36.2 dB | tt | 36.2 to 36.9 | met |
-| atten_5m | at least 30 | 34.26 dB | ss_hot | 34.3 to 36.5 | met |
-| psrr_20m | at least 30 | 40.93 dB | ss_hot | 40.9 to 47 | met |
-| psrr_5m | at least 30 | 35.29 dB | ff_cold | 35.3 to 38.3 | met |
-| psrr_20m_mm | at least 30 | 38.49 dB | tt sample 4 | 38.5 to 48.7 | met |
-| thd | at most -40 | -51.42 dBc | ff_cold | -58 to -51.4 | met |
-| thd_mm | at most -40 | -50.71 dBc | tt sample 2 | -64.7 to -50.7 | met |
-| dr_20m | at least 54 | 46.08 dB | ss_hot | 46.1 to 49.2 | missed |
-| dr_5m | at least 54 | 49.47 dB | ss_hot | 49.5 to 52.8 | missed |
-| power | at most 5 | 3.981 mW | tt |  | met |
-| tia_pm | at least 45 | 64.04 deg | ff_cold | 64 to 69.8 | met |
-| startup | at most 10 | 1.183 us | ss_cold | 0.63 to 1.18 | met |
-| startup_mm | at most 10 | 0.8158 us | tt sample 5 | 0.71 to 0.816 | met |
-| model_fc_20m | at most 3 | | | | not built |
-| model_fc_5m | at most 3 | | | | not built |
+<!-- results table, written by python3 -m hoyladder.tables from signoff's spec/values.csv -->
+From the whole `signoff run signoff/hoyladder.toml` of 2026-12-23 at commit 1db11c2, before the model bench was added.
 
-The full run, every figure at every corner and the mismatch samples, is in `build/signoff/hoyladder/report.json` after `make test`. What is not met yet is listed with its reason in `signoff/pending`, which CI prints.
+| row | limit | unit | worst | at | least | greatest | status |
+|---|---|---|---|---|---|---|---|
+| func_tt | -1 to 1 | dB | -0.4936 | tt | -0.4936 | -0.4936 | met |
+| func | -1 to 1 | dB | -0.5323 | ss_hot | -0.5323 | -0.4419 | met |
+| ripple_20m | at most 1.5 | dB | 1.255 | ss_hot | 1.023 | 1.255 | met |
+| ripple_5m | at most 1.5 | dB | 1.062 | ff_cold | 1.019 | 1.062 | met |
+| ripple_20m_mm | at most 1.5 | dB | 1.226 | tt sample 4 | 1.062 | 1.226 | met |
+| ripple_5m_mm | at most 1.5 | dB | 1.07 | tt sample 3 | 1.01 | 1.07 | met |
+| ripple_20m_stretch | at most 1 | dB | 1.255 | ss_hot | 1.023 | 1.255 | stretch missed |
+| ripple_5m_stretch | at most 1 | dB | 1.062 | ff_cold | 1.019 | 1.062 | stretch missed |
+| fc_20m | at most 5 | % | 1.031 | ss_hot | 0.33 | 1.031 | met |
+| fc_5m | at most 5 | % | 2.236 | ss_hot | 0.8924 | 2.236 | met |
+| fc_20m_mm | at most 5 | % | 3.465 | tt sample 4 | 0.5602 | 3.465 | met |
+| fc_5m_mm | at most 5 | % | 3.096 | tt sample 5 | 0.8663 | 3.096 | met |
+| span_20m | at least 30 | % | 33.25 | ff_cold | 33.25 | 33.97 | met |
+| span_5m | at least 30 | % | 35.1 | ff_cold | 35.1 | 35.66 | met |
+| untrimmed_20m | none | % | -18.6 | ss_hot | -18.6 | 18.09 | reported |
+| untrimmed_5m | none | % | 19.95 | ff_cold | -18.02 | 19.95 | reported |
+| atten_20m | at least 30 | dB | 35.37 | ss_hot | 35.37 | 36.27 | met |
+| atten_5m | at least 30 | dB | 36.18 | ss_hot | 36.18 | 37.74 | met |
+| psrr_20m | at least 30 | dB | 38.44 | ss_hot | 38.44 | 42.46 | met |
+| psrr_5m | at least 30 | dB | 35.77 | ss_hot | 35.77 | 38.39 | met |
+| psrr_20m_mm | at least 30 | dB | 39.53 | tt sample 8 | 39.53 | 42.14 | met |
+| psrr_20m_stretch | at least 40 | dB | 38.44 | ss_hot | 38.44 | 42.46 | stretch missed |
+| psrr_5m_stretch | at least 40 | dB | 35.77 | ss_hot | 35.77 | 38.39 | stretch missed |
+| thd | at most -40 | dBc | -49 | ss_cold | -51.53 | -49 | met |
+| thd_mm | at most -40 | dBc | -50.09 | tt sample 4 | -55.2 | -50.09 | met |
+| dr_20m | at least 54 | dB | 57.06 | ss_hot | 57.06 | 59.35 | met |
+| dr_5m | at least 54 | dB | 61.27 | ss_hot | 61.27 | 63.11 | met |
+| power | at most 5 | mW | 3.943 | tt | 3.943 | 3.943 | met |
+| tia_pm | at least 45 | deg | 47.75 | ss_cold | 47.75 | 64.46 | met |
+| startup | at most 10 | us | 1.498 | ss_hot | 1.07 | 1.498 | met |
+| startup_mm | at most 10 | us | 1.358 | tt sample 5 | 1.2 | 1.358 | met |
+| model_fc_20m | at most 3 | % | | | | | not measured |
+| model_fc_5m | at most 3 | % | | | | | not measured |
+| tia_pm_mm | at least 45 | deg | 55.28 | tt sample 4 | 55.28 | 58.6 | met |
+<!-- end of results table -->
 
-![Trimmed response at tt, schematic](doc/response.png)
+The full run, every figure at every corner and the mismatch samples, is in `build/signoff/hoyladder/report.json` after `make test`. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
+
+Reported beside the rows, from the same whole run of 2026-12-23 at commit 1db11c2 (schematic with the extracted integ2):
+
+| figure | tt | ss_hot | ff_cold | ss_cold |
+|---|---|---|---|---|
+| THD of a full-scale tone at 0.93 of the ripple edge, 20 MHz range (dBc) | -36.8 | -40.4 | -32.6 | -32.9 |
+| the same in the 5 MHz range (dBc) | -35.3 | -39.3 | -31.5 | -32.0 |
+| THD of a full-scale 1 MHz tone, 20 MHz range (dBc) | -43.2 | -43.2 | -42.2 | -42.5 |
+| integ1 A side, peak over quiescent current at the 20 MHz edge tone | 2.57 (105 of 40.9 uA) | 2.45 | 2.60 | 2.81 |
+| integ3 A side, peak over quiescent current at the 20 MHz edge tone | 2.67 (174 of 65.1 uA) | 2.58 | 2.66 | 2.91 |
+| OUT at rest (V) | 0.824 | 0.865 | 0.780 | 0.889 |
+| T of integ1 / integ3 (stab) | 0.985 / 0.994 | 0.982 / 0.996 | 0.980 / 0.976 | 1.002 / 1.009 |
+
+The full-scale tones are those of the noise bench, which voids its dynamic range when a full-scale tone comes out more than 0.5 dB off its small-signal gain. integ2's branches are not probed, because its extracted netlist has no device names. Over the 8 mismatch samples at tt, OUT at rest spreads from 0.789 to 0.843 V (sigma 21 mV, startup_mm runs), and T of integ1 and integ3 from 0.967 to 1.006 and from 0.964 to 1.009 (sigma 0.013 and 0.015, tia_pm_mm runs). The crossings outside CI are recorded in doc/crossings.md.
+
+![Trimmed response at tt, schematic with the extracted integ2](doc/response.png)
 
 ## Pins
 
@@ -64,24 +89,30 @@ The full run, every figure at every corner and the mismatch samples, is in `buil
 | RANGE | input | DVDD logic | 0 selects 20 MHz, 1 selects 5 MHz |
 | TRIM[4:0] | input | DVDD logic | cutoff trim, 16 is the nominal code, a higher code gives a lower cutoff |
 
-The passband gain is 0 dB and OUT sits at VN with no signal (0.72 V at tt in the stab bench, schematic). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.4 to 2.4 uA over the corners (startup bench).
+The passband gain is 0 dB (func: -0.49 dB at tt, trimmed) and OUT sits at VN with no signal (0.824 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.1 to 2.5 uA over the corners (startup bench).
 
 ## Blocks
 
-| block | file | function |
-|---|---|---|
-| bias | cells/bias.spice | constant-gm reference with start-up, rppd in series with rhigh, three 10 uA outputs |
-| rail | cells/rail.spice | replica integrator branch in a loop that sets the follower gate, NMOS follower supplying VINT, and VN |
-| lshift | cells/lshift.spice | DVDD to VDDA level shifter, output 0 without DVDD |
-| vtoi | cells/vtoi.spice | degenerated differential pair with a push-pull current output into integ1 |
-| integ | cells/integ.spice | complementary self-biased integrator core |
-| icopy | cells/icopy.spice | output copy of a core current, ratio set by finger count |
-| capbank | cells/capbank.spice | trimmed capacitor bank with its RANGE copies |
-| integ1, integ2, integ3 | cells/integ1.spice and so on | core, copies and bank of each ladder integrator |
-| tia_amp, itov | cells/tia_amp.spice, cells/itov.spice | transimpedance output stage with rppd feedback |
-| hoyladder | cells/hoyladder.spice | top-level wiring |
+| block | file | function | VDDA current at tt |
+|---|---|---|---|
+| bias | cells/bias.spice | constant-gm reference with start-up, rppd in series with rhigh, three 10 uA outputs | 86 uA |
+| rail | cells/rail.spice | replica integrator branch in a loop that sets the follower gate, NMOS follower supplying VINT, and VN | 91 uA, and the integrators' 639 uA through its follower |
+| lshift | cells/lshift.spice | DVDD to VDDA level shifter, output 0 without DVDD | none static |
+| vtoi | cells/vtoi.spice | one tail into a split rppd degeneration, push-pull current output into integ1 | 241 uA |
+| integ | cells/integ.spice | complementary self-biased integrator core | in its integrator |
+| icopy | cells/icopy.spice | output copy of a core current, ratio set by finger count | in its integrator |
+| capbank, capbank_core | cells/capbank.spice, cells/capbank_core.spice | trimmed capacitor bank with its RANGE copies; capbank adds the estimated wire loads | none |
+| integ1, integ2, integ3 | cells/integ1.spice and so on | core, copies and bank of each ladder integrator; integ2 drawn by layout/integ2.py | 160, 225 and 253 uA |
+| tia_amp, itov_fb, itov | cells/tia_amp.spice, cells/itov_fb.spice, cells/itov.spice | class-AB transimpedance output stage, its rppd and cap_cmim feedback network | 137 uA |
+| hoyladder | cells/hoyladder.spice | top-level wiring | 1195 uA in all, 3.94 mW |
 
-Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
+The currents come from an operating point of the whole filter at tt, code 16 (doc/notes/noise.md). Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
+
+## Layout
+
+integ2 is drawn by layout/integ2.py (gdstk, with the kit's PCells made by the klayout module); `make gds` writes build/gds/integ2.gds, and no GDS is committed. The cell is 261.3 by 448.9 um, 117,308 um2. signoff/integ2.toml passes DRC, LVS and the extracted block's integ2_fu row at the four corners (doc/layout.md).
+
+![integ2 as drawn](doc/integ2_layout.png)
 
 ## Use
 
@@ -91,10 +122,20 @@ Two commands do all the set-up on a fresh machine (the Python packages in requir
 
 | command | what it does |
 |---|---|
-| `make` | simulates the whole filter at tt, trims it in both ranges and plots the response to doc/response.png |
-| `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/ |
+| `make` | simulates the whole filter at tt, trims it in both ranges and plots the response to build/response/response.png |
+| `make test` | builds the GDS of integ2, runs the unit tests, then `signoff run` on every configuration in signoff/ |
 
-`.ci/run` installs make, runs `make test`, prints signoff/pending and its own wall time.
+`.ci/run` installs make, runs `make test`, prints signoff/pending and its own wall time. Other targets stay outside CI:
+
+| command | what it does |
+|---|---|
+| `make plots` | refreshes the committed doc/response.png |
+| `make gds` | writes build/gds/integ2.gds from layout/integ2.py |
+| `make gmid` | regenerates the gm/ID tables in gmid/ |
+| `make crossings` | runs the crossing corners of benches/crossings.toml (doc/crossings.md) |
+| `make model-mismatch` | runs the model's block runs in 8 mismatch samples (doc/notes/model.md) |
+
+The result tables of this README and of doc/datasheet.md are written by `python3 -m hoyladder.tables --run NAME` from build/signoff/hoyladder/spec/values.csv of a whole run.
 
 ## CPU time
 

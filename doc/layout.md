@@ -10,7 +10,7 @@ counts follow its floor(w/10u) rule.
 
 ## Floorplan
 
-The cell is 261.3 um wide and 456.9 um tall (119,391 um2). From the bottom up it contains:
+The cell is 261.3 um wide and 448.9 um tall (117,308 um2, as `make gds` prints it). From the bottom up it contains:
 
 | Band | Contents |
 |---|---|
