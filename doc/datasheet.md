@@ -85,11 +85,11 @@ From the whole `signoff run signoff/hoyladder.toml` of 2026-12-23 at commit 1db1
 
 ## Typical curves
 
-![Trimmed response at tt in both ranges, schematic](response.png)
+![Trimmed response at tt in both ranges, every block as its schematic (make plots)](response.png)
 
-![Cutoff error against TRIM code at tt, schematic](trim_codes.png)
+![Cutoff error against TRIM code at tt, every block as its schematic (make plots)](trim_codes.png)
 
-![Output noise density at tt, trimmed, schematic](noise_spectrum.png)
+![Output noise density at tt, trimmed, every block as its schematic (make plots)](noise_spectrum.png)
 
 ![integ2 as drawn](integ2_layout.png)
 
