@@ -74,7 +74,7 @@ Reported beside the rows, from the same whole run of 2026-12-23 at commit 1db11c
 
 The full-scale tones are those of the noise bench, which voids its dynamic range when a full-scale tone comes out more than 0.5 dB off its small-signal gain. integ2's branches are not probed, because its extracted netlist has no device names. Over the 8 mismatch samples at tt, OUT at rest spreads from 0.789 to 0.843 V (sigma 21 mV, startup_mm runs), and T of integ1 and integ3 from 0.967 to 1.006 and from 0.964 to 1.009 (sigma 0.013 and 0.015, tia_pm_mm runs). The crossings outside CI are recorded in doc/crossings.md.
 
-![Trimmed response at tt, schematic with the extracted integ2](doc/response.png)
+![Trimmed response at tt, every block as its schematic (make plots)](doc/response.png)
 
 ## Pins
 
