@@ -129,7 +129,7 @@ Two commands do all the set-up on a fresh machine (the Python packages in requir
 
 | command | what it does |
 |---|---|
-| `make plots` | refreshes the committed doc/response.png |
+| `make plots` | refreshes the committed doc/response.png, doc/trim_codes.png and doc/noise_spectrum.png (every block as its schematic) |
 | `make gds` | writes build/gds/integ2.gds from layout/integ2.py |
 | `make gmid` | regenerates the gm/ID tables in gmid/ |
 | `make crossings` | runs the crossing corners of benches/crossings.toml (doc/crossings.md) |
