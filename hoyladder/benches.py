@@ -28,6 +28,7 @@ FULL_SCALE_THD_DBC = -30.0
 
 FIXTURE = ROOT / "benches" / "fixture.inc"
 MODEL_FIXTURE = ROOT / "benches" / "model_blocks.inc"
+NOISE_FIXTURE = (MODEL_FIXTURE, ROOT / "benches" / "model_noise.inc")
 
 SOURCES = """
 vvdda vdda_s 0 dc {vdd} ac {acsup}
@@ -171,11 +172,12 @@ def defined(netlist):
 
 
 def fixture(netlist, path=None):
-    """A fixture (benches/fixture.inc by default) with its cell includes, less those that the netlist defines
-    (a drawn cell's extraction)."""
+    """A fixture (benches/fixture.inc by default, or several in turn) with its cell includes, less those that the
+    netlist defines (a drawn cell's extraction)."""
     present = defined(netlist)
+    paths = path if isinstance(path, tuple) else (path or FIXTURE,)
     lines = []
-    for line in pathlib.Path(path or FIXTURE).read_text().splitlines():
+    for line in (text for each in paths for text in pathlib.Path(each).read_text().splitlines()):
         match = INCLUDE.match(line.strip())
         if match and match.group(1).lower() in present:
             continue
@@ -522,6 +524,38 @@ def block_ladder(bench, band, code):
                         model.fit_itov(freq, runs["js"]["v(out)"], window))
 
 
+# noise runs of the same deck: each integrator's noise as a current at its node B, itov's as a voltage at OUT
+NOISE_RUNS = {"b1": ("v(b1)", "ib1"), "b2": ("v(b2)", "ib2"), "b3": ("v(b3)", "ib3"), "out": ("v(outq)", "isq")}
+NOISE_LABELS = {
+    "b1": "integ1 with vtoi and integ2's copy into B1",
+    "b2": "integ2 with integ1's copy into A2 and integ3's into B2",
+    "b3": "integ3 with integ2's copy into A3",
+    "out": "itov with integ3's output copy",
+}
+
+
+def block_noise(bench, band, code):
+    """The block noise densities of this corner, band and code: A/rtHz at each node B, V/rtHz at OUT."""
+    spec = RANGES[band]
+    body = ["set appendwrite"]
+    for index, (node, source) in enumerate(NOISE_RUNS.values()):
+        # each noise analysis adds a spectrum plot and an integrated one, so the spectra are noise1, noise3 and so on
+        body += [f"noise {node} {source} dec 20 1k {1.4 * spec['stop']:g}", f"setplot noise{2 * index + 1}",
+                 "write RAW onoise_spectrum inoise_spectrum"]
+    params = {"rng": spec["rng"], "code": code, **{key: 0 for key in MODEL_SELECTORS}}
+    plots = bench.simulate("\n".join(body), params, fixture_path=NOISE_FIXTURE, sources="")
+    spectra = [plot for plot in plots if plot.name == "Noise Spectral Density Curves"]
+    if len(spectra) != len(NOISE_RUNS):
+        raise rawfile.RawFileError(f"expected {len(NOISE_RUNS)} noise spectra, found {len(spectra)}")
+    sweep = np.real(spectra[0]["frequency"])
+    densities = {}
+    for name, plot in zip(NOISE_RUNS, spectra):
+        if not np.array_equal(np.real(plot["frequency"]), sweep):
+            raise rawfile.RawFileError(f"noise run {name} has another frequency sweep")
+        densities[name] = np.real(plot["onoise_spectrum" if name == "out" else "inoise_spectrum"])
+    return sweep, densities
+
+
 def print_ladder(band, ladder):
     print(f"{band} model vtoi: Gv {1e6 * ladder.vtoi.gv:.2f} uS, pole {1e-6 / (2 * math.pi * ladder.vtoi.tau_v):.4g} MHz"
           if ladder.vtoi.tau_v > 0 else f"{band} model vtoi: Gv {1e6 * ladder.vtoi.gv:.2f} uS, no pole found")
@@ -551,6 +585,17 @@ def model_bench(bench):
                   f"{measure.gain_db(freq, response, 10e3):.3f} dB, ripple {measure.ripple(freq, response, cut):.3f} dB, "
                   f"attenuation {measure.attenuation(freq, response, spec['stop']):.2f} dB")
         figure(f"fc_err_{band}_pct", 100 * abs(fc_model - fc) / fc)
+
+        sweep, densities = block_noise(bench, band, code)
+        total, shares = ladder.band_noise(sweep, densities, 1e3, spec["stop"])
+        for name, density in densities.items():
+            unit, scale = ("nV", 1e9) if name == "out" else ("pA", 1e12)
+            low, half = (scale * np.exp(np.interp(math.log(f), np.log(sweep), np.log(density))) for f in (10e3, spec["target"] / 2))
+            print(f"{band} model noise density {name}: {low:.4g} {unit}/rtHz at 10 kHz, {half:.4g} at half the cutoff")
+        for name, share in sorted(shares.items(), key=lambda item: -item[1]):
+            print(f"{band} model noise at OUT from {NOISE_LABELS[name]}: {1e6 * share:.1f} uV rms")
+        figure(f"onoise_{band}_uv", 1e6 * total)
+        figure(f"dr_{band}_db", model.dynamic_range_db(total, FULL_SCALE_RMS))
 
 
 BENCHES = {"ac": ac_bench, "trim": trim_bench, "psrr": psrr_bench, "thd": thd_bench, "noise": noise_bench, "model": model_bench}

@@ -23,6 +23,9 @@ Gv = gv / (1 + s tau_v), and itov gives OUT = Z(s) i_S with Z = z / (1 + a1 s + 
 
 The parameters come from block runs (hoyladder.benches, model) and are fitted here from the admittances that those
 runs measure. No circuit solver is used: the three equations are solved by substitution from the load end.
+
+The output noise adds, in power, each block's noise density from its own .noise run times its transfer to OUT: a
+current at each node B for the integrators (vtoi is seen in integ1's), a voltage at OUT for itov.
 """
 
 import dataclasses
@@ -127,6 +130,91 @@ class Ladder:
         v_b1 = -z1 * i1.node_a(s) * self.vtoi.current(s) / (1 + z1 * i2.gain("to1", s) * r2)
         i_s = i3.copy("out", s, r3 * r2 * v_b1)
         return self.itov.voltage(s) * i_s
+
+    def noise_transfers(self, freq):
+        """OUT per ampere injected into each node B, and per volt of noise at OUT, at each frequency (Hz).
+
+        With a current n_k into node B_k, v_B3 = r3 v_B2 + z3 n3, v_B2 = r2 v_B1 + q2 with q2 = z2 (n2 - g32 z3 n3) / d2,
+        and v_B1 = z1 (n1 - g21 q2) / d1, where z_k = 1 / (Y_B - P Gm) is integrator k alone and d2 and d1 close the
+        loops through B2 and B1.
+        """
+        s = 2j * np.pi * np.asarray(freq, dtype=float)
+        i1, i2, i3 = self.integ1, self.integ2, self.integ3
+        z1, z2, z3 = (1 / (integ.node_b(s) - integ.node_a(s) * integ.feedback(s)) for integ in (i1, i2, i3))
+        r3 = z3 * i3.node_a(s) * i2.gain("to3", s)
+        d2 = 1 + z2 * i3.gain("to2", s) * r3
+        r2 = z2 * i2.node_a(s) * i1.gain("to2", s) / d2
+        d1 = 1 + z1 * i2.gain("to1", s) * r2
+        out = -self.itov.voltage(s) * i3.gain("out", s)
+        return {
+            "b1": out * r3 * r2 * z1 / d1,
+            "b2": out * r3 * z2 / (d1 * d2),
+            "b3": out * z3 * (1 - r3 * z2 * i3.gain("to2", s) / (d1 * d2)),
+            "out": np.ones_like(s),
+        }
+
+    def noise_parts(self, freq, sweep, densities):
+        """Each source's noise power density at OUT (V^2/Hz) at freq.
+
+        densities maps every name of NOISE_SOURCES to its density over sweep: A/rtHz into a node B, V/rtHz at OUT.
+        They are interpolated in log-log, so freq must lie within sweep.
+        """
+        sweep = _sweep("noise", sweep)
+        freq = _finite("noise frequencies", freq).real
+        tolerance = 1e-6
+        if freq.min() < sweep[0] * (1 - tolerance) or freq.max() > sweep[-1] * (1 + tolerance):
+            raise ModelError(f"noise wanted from {freq.min():g} to {freq.max():g} Hz, the runs cover "
+                             f"{sweep[0]:g} to {sweep[-1]:g} Hz")
+        if not isinstance(densities, dict) or set(densities) != set(NOISE_SOURCES):
+            found = sorted(densities) if isinstance(densities, dict) else type(densities).__name__
+            raise ModelError(f"noise densities must name {', '.join(NOISE_SOURCES)}, found {found}")
+        transfers = self.noise_transfers(freq)
+        parts = {}
+        for name in NOISE_SOURCES:
+            density = np.asarray(densities[name])
+            if density.shape != sweep.shape or density.dtype.kind not in "fi" or not np.all(np.isfinite(density)) \
+                    or np.any(density <= 0):
+                raise ModelError(f"{name} noise density: expected {sweep.size} positive finite real values, "
+                                 f"found {density.size} of {density.dtype}")
+            at_freq = np.exp(np.interp(np.log(freq), np.log(sweep), np.log(density)))
+            parts[name] = np.abs(transfers[name]) ** 2 * at_freq ** 2
+        return parts
+
+    def band_noise(self, sweep, densities, low, high, per_decade=200):
+        """Output noise in V rms from low to high (Hz), in all and from each source."""
+        if not 0 < low < high:
+            raise ModelError(f"noise band {low:g} to {high:g} Hz is empty")
+        freq = np.geomspace(low, high, max(2, int(per_decade * math.log10(high / low)) + 1))
+        parts = self.noise_parts(freq, sweep, densities)
+        shares = {name: band_rms(freq, power, low, high) for name, power in parts.items()}
+        return band_rms(freq, sum(parts.values()), low, high), shares
+
+
+# noise at OUT
+
+NOISE_SOURCES = ("b1", "b2", "b3", "out")
+
+
+def band_rms(freq, power, low, high):
+    """The rms (V) of a power density (V^2/Hz) from low to high, trapezoidal over the points within the band."""
+    freq = _sweep("noise", freq)
+    power = np.asarray(power)
+    if power.shape != freq.shape or power.dtype.kind not in "fi" or not np.all(np.isfinite(power)) or np.any(power < 0):
+        raise ModelError(f"noise power: expected {freq.size} finite real values of zero or more, found {power.size}")
+    tolerance = 1e-6
+    if not 0 < low < high or low < freq[0] * (1 - tolerance) or high > freq[-1] * (1 + tolerance):
+        raise ModelError(f"band {low:g} to {high:g} Hz is not within {freq[0]:g} to {freq[-1]:g} Hz")
+    inside = (freq > low) & (freq < high)
+    points = np.concatenate(([low], freq[inside], [high]))
+    values = np.interp(np.log(points), np.log(freq), power)
+    return math.sqrt(float(np.trapezoid(values, points)))
+
+
+def dynamic_range_db(noise_rms, full_scale_rms=0.5 / math.sqrt(2)):
+    """Full-scale sine over the rms noise, in dB."""
+    if not (math.isfinite(noise_rms) and noise_rms > 0):
+        raise ModelError(f"output noise is {noise_rms}")
+    return 20 * math.log10(full_scale_rms / noise_rms)
 
 
 def ideal(f_edge=1.0, t=(1.0, 1.0, 1.0), c_scale=1.0):

@@ -103,6 +103,12 @@ def test_fixture_leaves_out_a_level_that_the_netlist_defines():
     assert "cells/integ1.spice" in drawn and "XDUT" in drawn
 
 
+def test_noise_fixture_adds_its_lines_after_the_block_runs():
+    text = benches.fixture(".SUBCKT integ2 A2 B2\n.ends integ2\n", benches.NOISE_FIXTURE)
+    assert "cells/integ2.spice" not in text and "cells/integ1.spice" in text
+    assert text.index("is 0 s dc 0") < text.index("xitovq ")
+
+
 def test_levels_takes_a_drawn_cell_from_the_netlist():
     netlist = ".subckt integ2 A2 B2 B1 A3 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4\nXM1 A2 A2 VSSA VSSA sg13_hv_nmos\n.ends\n"
     text = benches.levels(netlist)

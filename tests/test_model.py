@@ -130,3 +130,109 @@ def test_model_cutoff_follows_the_fitted_parameters():
     h_slow = ladder.response(SWEEP)
     h_nominal = model.ideal(f_edge=18.26e6).response(SWEEP)
     assert measure.cutoff(SWEEP, h_slow) < measure.cutoff(SWEEP, h_nominal)
+
+
+# noise at OUT
+
+NOISE_SWEEP = np.logspace(0, 10, 41)  # Hz, wider than every band below
+
+
+def quiet(**sources):
+    """Densities over NOISE_SWEEP, negligible except for the sources given (white, A/rtHz or V/rtHz)."""
+    densities = {name: np.full(NOISE_SWEEP.size, 1e-30) for name in model.NOISE_SOURCES}
+    for name, value in sources.items():
+        densities[name] = np.full(NOISE_SWEEP.size, value)
+    return densities
+
+
+def test_white_current_at_b2_gives_the_hand_integrated_rms():
+    # the ideal ladder from B2 to OUT is -(1 + s c1) / (c1 c2 c3 s^3 + c2 (c1 + c3) s^2 + (c1 + c2 + c3) s + 2), whose
+    # squared magnitude integrates over all frequencies (Hz) to (2 c1^2 + d2) / (8 (d1 d2 - 2 d3)) in those coefficients
+    edge = 1e6
+    c1, c2, c3 = (g / (2 * math.pi * edge) for g in model.G_VALUES)
+    d1, d2, d3 = c1 + c2 + c3, c2 * (c1 + c3), c1 * c2 * c3
+    expected = 3e-12 * math.sqrt((2 * c1 ** 2 + d2) / (8 * (d1 * d2 - 2 * d3)))
+    total, shares = model.ideal(f_edge=edge).band_noise(NOISE_SWEEP, quiet(b2=3e-12), 1.0, 1e10)
+    assert total == pytest.approx(expected, rel=1e-3)
+    assert shares["b2"] == pytest.approx(expected, rel=1e-3)
+    assert shares["b1"] < 1e-6 * expected
+
+
+def test_white_voltage_at_out_reaches_out_unchanged():
+    total, shares = model.ideal(f_edge=1e6).band_noise(NOISE_SWEEP, quiet(out=50e-9), 1e3, 60e6)
+    assert total == pytest.approx(50e-9 * math.sqrt(60e6 - 1e3), rel=1e-6)
+    assert shares["out"] == pytest.approx(total, rel=1e-9)
+
+
+def test_sources_add_in_power():
+    ladder = model.ideal(f_edge=1e6)
+    alone = [ladder.band_noise(NOISE_SWEEP, quiet(**{name: 2e-12}), 1e3, 3e6)[0] for name in ("b1", "b3")]
+    both, _ = ladder.band_noise(NOISE_SWEEP, quiet(b1=2e-12, b3=2e-12), 1e3, 3e6)
+    assert both == pytest.approx(math.hypot(*alone), rel=1e-6)
+
+
+def realistic_ladder():
+    """The ideal ladder at 18.26 MHz with every parasitic term of the block fits set."""
+    ladder = model.ideal(f_edge=18.26e6)
+    ladder.vtoi.tau_v = 0.35e-9
+    ladder.itov.a1, ladder.itov.a2 = 1.9e-9, 1.4e-18
+    for integ in (ladder.integ1, ladder.integ2, ladder.integ3):
+        integ.c_a = integ.c_b / 500
+        integ.tau_b = 0.18e-9
+        integ.c_ab, integ.c_fb = integ.c_b / 400, integ.c_b / 600
+        integ.delays = {name: 0.12e-9 for name in integ.copies}
+    ladder.integ2.g_d = 1.02
+    return ladder
+
+
+def test_transfer_from_b1_is_the_response_behind_node_a():
+    # vtoi's current enters integ1 at A, so the response is the B1 transfer times -P1 Gv
+    for ladder in (model.ideal(f_edge=18.26e6), realistic_ladder()):
+        s = 2j * np.pi * SWEEP
+        through_b1 = ladder.noise_transfers(SWEEP)["b1"] * -ladder.integ1.node_a(s) * ladder.vtoi.current(s)
+        np.testing.assert_allclose(through_b1, ladder.response(SWEEP), rtol=1e-12)
+
+
+def test_transfer_from_b3_at_dc_is_the_load_end_of_the_ladder():
+    # at DC in the ideal ladder a current into B3 or into B1 sees the two unit terminations in parallel
+    transfers = model.ideal(f_edge=1e6).noise_transfers([1e-3])
+    assert transfers["b3"][0] == pytest.approx(-0.5, rel=1e-6)
+    assert transfers["b1"][0] == pytest.approx(-0.5, rel=1e-6)
+
+
+def test_missing_or_garbled_noise_input_fails():
+    ladder = model.ideal(f_edge=1e6)
+    band = (1e3, 3e6)
+    missing = quiet(b2=1e-12)
+    del missing["b3"]
+    garbled = quiet(b2=1e-12)
+    garbled["b1"][7] = np.nan
+    negative = quiet(b2=1e-12)
+    negative["out"][3] = -1e-9
+    extra = quiet(b2=1e-12)
+    extra["b4"] = np.ones(NOISE_SWEEP.size)
+    for densities in (missing, garbled, negative, extra, {}, None,
+                      {**quiet(), "b2": np.array([])}, {**quiet(), "b2": np.ones(NOISE_SWEEP.size - 1)},
+                      {**quiet(), "b2": None}, {**quiet(), "b2": np.ones(NOISE_SWEEP.size) * 1j}):
+        with pytest.raises(model.ModelError):
+            ladder.band_noise(NOISE_SWEEP, densities, *band)
+    with pytest.raises(model.ModelError):
+        ladder.band_noise(NOISE_SWEEP[::-1], quiet(), *band)
+    with pytest.raises(model.ModelError):
+        ladder.band_noise(np.array([]), quiet(), *band)
+    with pytest.raises(model.ModelError):
+        # a band beyond the runs' sweep
+        ladder.band_noise(NOISE_SWEEP, quiet(), 1e3, 2e10)
+    with pytest.raises(model.ModelError):
+        model.band_rms(NOISE_SWEEP, np.full(NOISE_SWEEP.size, np.nan), *band)
+    with pytest.raises(model.ModelError):
+        model.band_rms(NOISE_SWEEP, np.ones(5), *band)
+    for noise_rms in (0.0, -1e-6, math.nan):
+        with pytest.raises(model.ModelError):
+            model.dynamic_range_db(noise_rms)
+
+
+def test_dynamic_range_known_answer():
+    # 0.5 V peak over 354 uV rms is 60 dB
+    assert model.dynamic_range_db(0.5 / math.sqrt(2) / 1000) == pytest.approx(60.0, abs=1e-9)
+    assert model.dynamic_range_db(1e-3, full_scale_rms=1.0) == pytest.approx(60.0, abs=1e-9)

@@ -1,6 +1,6 @@
 # Ladder model
 
-hoyladder/model.py builds the filter's response from block parameters; the model bench (`python3 -m hoyladder.benches model`, a command bench of signoff/hoyladder.toml) measures them. At its corner the bench finds each range's trim code as a die is trimmed (27 C and 3.3 V at the corner's process), runs the whole filter at the corner and code (dec 50 from 10 kHz to 200 MHz), runs the blocks at the same corner and code, fits the model and prints model.fc_err_20m_pct and model.fc_err_5m_pct, with the model's passband gain, ripple and attenuation beside the transistors'.
+hoyladder/model.py builds the filter's response from block parameters; the model bench (`python3 -m hoyladder.benches model`, a command bench of signoff/hoyladder.toml) measures them. At its corner the bench finds each range's trim code as a die is trimmed (27 C and 3.3 V at the corner's process), runs the whole filter at the corner and code (dec 50 from 10 kHz to 200 MHz), runs the blocks at the same corner and code, fits the model and prints model.fc_err_20m_pct and model.fc_err_5m_pct, with the model's passband gain, ripple and attenuation beside the transistors'. It then runs the blocks' noise and prints the model's output noise and dynamic range (model.onoise_20m_uv, model.onoise_5m_uv, model.dr_20m_db and model.dr_5m_db) with their split by source.
 
 ## Block runs
 
@@ -27,6 +27,44 @@ Scratch runs of the block deck against the whole filter's responses of the whole
 | ss_cold | +0.32 % | +0.08 % |
 
 The bench's own run at tt (`signoff sim signoff/hoyladder.toml model --corner tt --samples 0 -j 1`) printed 0.0095 % and 0.384 % and took 70 s. The model's passband gain lies within 0.015 dB of the transistors'. Its ripple differs by up to 0.14 dB (ss_cold, 20 MHz range: 1.163 dB against 1.025 dB, model higher) and its attenuation at three times the cutoff by up to 1.7 dB (ss_hot, model higher): both depend on what happens between the cutoff and 200 MHz, where the single-pole and single-delay terms are coarsest. The 5 MHz range is a little further off because its bank reaches three more copies through the top-plate switch, whose resistance the single series time constant only approximates.
+
+## Noise
+
+Four .noise runs of the block deck at the bench's corner and codes give the model its noise in each range, swept at 20 points a decade from 1 kHz to 1.4 times the top of the band. Each integrator's noise is taken as an equivalent current density at its node B (`noise v(bN) ibN`, whose input-referred density is exactly the current at B that gives the node's noise), and itov's as a voltage density at OUT. `Ladder.noise_transfers` gives the transfer from a current at each node B to OUT by the same substitution as the response, and the output spectrum is the sum of each density times its squared transfer. It is integrated from 1 kHz to 60 MHz in the 20 MHz range and to 15 MHz in the 5 MHz range, and the dynamic range is the full-scale sine at OUT (0.5 V peak) over that rms.
+
+| source | run | noise that it holds |
+|---|---|---|
+| b1 | `noise v(b1) ib1` | integ1's core, own copy and bank, vtoi with its bias current (seen at A1), integ2's copy into B1 |
+| b2 | `noise v(b2) ib2` | integ2's core and bank, integ1's copy into A2, integ3's copy into B2 |
+| b3 | `noise v(b3) ib3` | integ3's core, own copy and bank, integ2's copy into A3 |
+| out | `noise v(outq) isq` | a second itov with its bias cell, VN, and integ3's output copy |
+
+Every copy that drives a block in the deck is a replica from the quiet reference, so each copy's own device noise is counted once, in the run of the block that it drives, and a copy's noise current into its load replica does not reach the node that its own block's run observes. vtoi has no density of its own and is counted in b1. The deck's real itov is not used for noise, because integ3's real output copy carries the noise of node B3 into S, which b3 already counts. The second itov (benches/model_noise.inc, added to the deck for the noise runs only, so that the AC runs and their fit are unchanged) takes a replica of the output copy on S, its own bias cell and the rail's VN.
+
+The model leaves out the noise of VINT, which the 1 F holds still. That is the rail's own noise on VINT and the bias noise that reaches VINT through the rail's reference. In the whole filter's split at ss_hot in the 20 MHz range (doc/notes/noise.md) the rail gives 79 uV and the bias 51 uV of 496 uV. Together they are 3.6 % of the noise power, or at most 9 uV and 0.16 dB of dynamic range, and less than that is missing because the runs hold VN and the bias currents of vtoi and itov. In the 5 MHz range VINT weighs more, because half of each bank's fixed part returns to VINT and the longer integration weighs that path more.
+
+The table sets the model bench beside the transistors' noise bench, both at the benches' own trim codes (15 in both ranges at tt, 8 and 9 at ss_hot). The model figures come from `signoff sim signoff/hoyladder.toml model --corner tt --samples 0 -j 1 --out build/model_tt` and the same with `--corner ss_hot`, from block runs of the schematic blocks with the extracted integ2. The transistor figures are dr_20m and dr_5m of a whole `signoff run signoff/hoyladder.toml` of 2026-12-23 made before the model bench existed, schematic with the extracted integ2 (its dynamic range figures match attempt 2 of doc/notes/noise.md). That run's noise logs were not kept, so the transistors' output noise is computed here from the dynamic range, except for the 496 uV of the split.
+
+| corner | range | model noise | model dr | transistor noise | transistor dr | model minus transistors |
+|---|---|---|---|---|---|---|
+| tt | 20 MHz | 442.0 uV | 58.06 dB | 439.0 uV | 58.12 dB | -0.06 dB |
+| tt | 5 MHz | 276.7 uV | 62.13 dB | 275.1 uV | 62.18 dB | -0.05 dB |
+| ss_hot | 20 MHz | 498.5 uV | 57.02 dB | 496 uV | 57.06 dB | -0.04 dB |
+| ss_hot | 5 MHz | 303.2 uV | 61.33 dB | 305.6 uV | 61.27 dB | +0.07 dB |
+
+The model's split in uV rms at OUT, from the same runs:
+
+| source | tt, 20 MHz | tt, 5 MHz | ss_hot, 20 MHz | ss_hot, 5 MHz |
+|---|---|---|---|---|
+| b1 | 295.1 | 197.8 | 325.5 | 211.2 |
+| out | 234.1 | 135.1 | 271.8 | 155.4 |
+| b2 | 164.5 | 96.8 | 187.7 | 106.8 |
+| b3 | 162.7 | 99.2 | 183.1 | 108.5 |
+| all | 442.0 | 276.7 | 498.5 | 303.2 |
+
+The model agrees within 0.07 dB. In the 20 MHz range it lies 0.5 to 0.7 % above the transistors although it leaves VINT out. Its ripple there is higher (1.221 against 1.117 dB at tt, 1.335 against 1.255 dB at ss_hot), so its transfer near the band edge, where much of the white noise lies, is probably slightly too large, which would outweigh the missing VINT noise. In the 5 MHz range, where the ripple agrees within 0.03 dB, the model lies 0.6 % above at tt and 0.8 % below at ss_hot. Differences of this size lie within what the missing VINT noise (up to 1.8 % of the rms) and the model's single-pole terms above the cutoff can give, and these runs do not separate the two. The b1 line at ss_hot (325.5 uV) compares with the transistors' vtoi and integ1 lines (253 and 199 uV, 322 uV in power), which it holds less integ1's copy into A2 and with integ2's copy into B1. The other lines mix parts of two blocks of the transistors' split and cannot be compared alone.
+
+The noise runs add 8 to 9 s to each range, so the bench took 85 s at tt, against 70 s without them, and 94 s at ss_hot.
 
 ## The fault that moves the model
 
