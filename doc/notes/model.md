@@ -39,7 +39,7 @@ Four .noise runs of the block deck at the bench's corner and codes give the mode
 | b3 | `noise v(b3) ib3` | integ3's core, own copy and bank, integ2's copy into A3 |
 | out | `noise v(outq) isq` | a second itov with its bias cell, VN, and integ3's output copy |
 
-Every copy that drives a block in the deck is a replica from the quiet reference, so each copy's own device noise is counted once, in the run of the block that it drives, and a copy's noise current into its load replica does not reach the node that its own block's run observes. vtoi has no density of its own and is counted in b1. The deck's real itov is not used for noise, because integ3's real output copy carries the noise of node B3 into S, which b3 already counts. The second itov (benches/model_noise.inc, added to the deck for the noise runs only, so that the AC runs and their fit are unchanged) takes a replica of the output copy on S, its own bias cell and the rail's VN.
+Every copy that drives a block in the deck is a replica from the quiet reference, so each copy's own device noise is counted once, in the run of the block that it drives, and a copy's noise current into its load replica does not reach the node that its own block's run observes. vtoi has no density of its own and is counted in b1. The deck's real itov is not used for noise, because integ3's real output copy carries the noise of node B3 into S, which b3 already counts. The second itov (benches/model_noise.inc, added to the deck for the noise runs only, so that the AC runs and their fit are unchanged) takes a replica of the output copy on S, its own bias cell and the rail's VN. At tt its OUT sits at 0.824 V against the real itov's 0.827 V, because the replica's net current differs by about 0.5 uA, and the rest of the noise deck's operating point matches the AC deck's within 1 nV (scratch operating points of both decks).
 
 The model leaves out the noise of VINT, which the 1 F holds still. That is the rail's own noise on VINT and the bias noise that reaches VINT through the rail's reference. In the whole filter's split at ss_hot in the 20 MHz range (doc/notes/noise.md) the rail gives 79 uV and the bias 51 uV of 496 uV. Together they are 3.6 % of the noise power, or at most 9 uV and 0.16 dB of dynamic range, and less than that is missing because the runs hold VN and the bias currents of vtoi and itov. In the 5 MHz range VINT weighs more, because half of each bank's fixed part returns to VINT and the longer integration weighs that path more.
 
