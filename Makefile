@@ -5,7 +5,7 @@ CROSSING_BENCHES := func stab startup power
 CROSSING_SAMPLED := ac trim
 CROSSING_BLOCKS := bias_op lshift_tran vtoi_dc itov_ac ladder_ac
 
-.PHONY: all deps response plots gmid gds unit signoff test crossings clean
+.PHONY: all deps response plots gmid gds unit signoff test crossings tone tone-plot clean
 
 all: response
 
@@ -56,6 +56,20 @@ crossing-%:
 	  $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out $$dir/$$deck \
 	    > $$dir/$$deck.log 2>&1 && echo "$$corner $$deck ran" || { echo "$$corner $$deck FAILED"; status=1; }; \
 	done; exit $$status
+
+# outside CI: full-scale tones through the ladder model at one corner, with the static transfers from DC sweeps;
+# tone-plot refreshes the committed spectrum
+TONE_CORNER ?= tt
+TONE_DENSITY_NV ?= 56
+tone: gds
+	@mkdir -p build/tone
+	TONE_DENSITY_NV=$(TONE_DENSITY_NV) signoff sim benches/tone.toml tone --corner $(TONE_CORNER) --samples 0 -j 1 \
+	  --out build/tone/$(TONE_CORNER) > build/tone/$(TONE_CORNER).log 2>&1; status=$$?; \
+	cat build/tone/$(TONE_CORNER).log; find build/tone/$(TONE_CORNER) -name command.log -exec cat {} \; ; \
+	find build/tone/$(TONE_CORNER) -name tone_spectrum.png -exec cp {} build/tone_spectrum.png \; ; exit $$status
+
+tone-plot: tone
+	cp build/tone_spectrum.png doc/tone_spectrum.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,177 @@
+"""The tone bench: a long full-scale tone through the ladder model, with the large-signal transfers from DC sweeps."""
+
+import math
+import os
+import pathlib
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from . import benches, measure, model, rawfile, spice, tone, trim
+
+DC_FIXTURE = benches.ROOT / "benches" / "model_dc.inc"
+
+# each sweep reaches well past the full-scale peaks of its block (the copies' comments in cells/integ*.spice)
+SWEEPS = {
+    "vd": (-0.75, 0.75, 0.005),
+    "ia1": (-150e-6, 150e-6, 1e-6),
+    "ix": (-250e-6, 250e-6, 2e-6),
+    "ia3": (-250e-6, 250e-6, 2e-6),
+}
+VECTORS = {
+    "vd": ("v(vd)", "i(vpv)"),
+    "ia1": ("v(b1)", "i(vp12)"),
+    "ix": ("v(b2)", "i(vpa2)", "i(vp21)", "i(vp23)"),
+    "ia3": ("v(b3)", "i(vp32)", "i(vp3s)"),
+}
+RELEASED = 1e15   # rhold with VINT free, for the operating point
+HELD = 1e-3
+
+SAMPLES = 2 ** 16
+SETTLE = 4096
+SAMPLES_PER_PERIOD = 64
+AMPLITUDE = 0.5   # full scale, peak of INP - INN
+# white output density until the model's own noise spectrum is used: the 435 uV of white noise above 1 MHz of the
+# revised filter (doc/notes/noise.md, ss_hot, 20 MHz range) spread evenly over 1 to 60 MHz
+WHITE_DENSITY_NV = 56.0
+SEED = 1
+
+
+def sweep_values(plot, name):
+    """The swept values of one DC plot, checked against the sweep asked for."""
+    low, high, step = SWEEPS[name]
+    values = np.real(next(iter(plot.variables.values())))
+    count = int(round((high - low) / step)) + 1
+    if values.size != count or not (math.isclose(values[0], low, abs_tol=step / 100)
+                                    and math.isclose(values[-1], high, abs_tol=step / 100)):
+        raise rawfile.RawFileError(f"sweep {name}: expected {count} points from {low:g} to {high:g}, found {values.size}")
+    return values
+
+
+def dc_curves(bench, conditions=None):
+    """Every static curve of the time-domain model, from DC sweeps with VINT held at its operating point."""
+    plots = bench.simulate("op\nwrite RAW v(vint)", {"rhold": RELEASED, "vhold": 0}, conditions,
+                           fixture_path=DC_FIXTURE, sources="")
+    vint = float(np.real(rawfile.find(plots, "Operating Point")["v(vint)"][0]))
+    body = ["set appendwrite"]
+    for name, (low, high, step) in SWEEPS.items():
+        body += [f"dc {name} {low:g} {high:g} {step:g}", f"write RAW {' '.join(VECTORS[name])}"]
+    plots = [plot for plot in bench.simulate("\n".join(body), {"rhold": HELD, "vhold": vint}, conditions,
+                                             fixture_path=DC_FIXTURE, sources="")
+             if plot.name.lower().startswith("dc transfer")]
+    if len(plots) != len(SWEEPS):
+        raise rawfile.RawFileError(f"expected {len(SWEEPS)} DC sweeps, found {len(plots)}")
+    runs = dict(zip(SWEEPS, plots))
+    swept = {name: sweep_values(plot, name) for name, plot in runs.items()}
+
+    def vector(name, node):
+        return np.real(runs[name][node])
+
+    curves = {
+        "vtoi": tone.Curve.from_sweep("vtoi", swept["vd"], swept["vd"], vector("vd", "i(vpv)")),
+        "integ1": tone.Curve.from_sweep("integ1", swept["ia1"], vector("ia1", "v(b1)"), swept["ia1"], monotonic=False),
+        "integ1.to2": tone.Curve.from_sweep("integ1.to2", swept["ia1"], vector("ia1", "v(b1)"), vector("ia1", "i(vp12)")),
+        "integ2": tone.Curve.from_sweep("integ2", swept["ix"], vector("ix", "v(b2)"), vector("ix", "i(vpa2)"), monotonic=False),
+        "integ2.to1": tone.Curve.from_sweep("integ2.to1", swept["ix"], vector("ix", "v(b2)"), vector("ix", "i(vp21)")),
+        "integ2.to3": tone.Curve.from_sweep("integ2.to3", swept["ix"], vector("ix", "v(b2)"), vector("ix", "i(vp23)")),
+        "integ3": tone.Curve.from_sweep("integ3", swept["ia3"], vector("ia3", "v(b3)"), swept["ia3"], monotonic=False),
+        "integ3.to2": tone.Curve.from_sweep("integ3.to2", swept["ia3"], vector("ia3", "v(b3)"), vector("ia3", "i(vp32)")),
+        "integ3.out": tone.Curve.from_sweep("integ3.out", swept["ia3"], vector("ia3", "v(b3)"), vector("ia3", "i(vp3s)")),
+    }
+    print(f"dc sweeps with VINT held at {vint:.4f} V")
+    return curves
+
+
+def print_slopes(band, ladder, curves):
+    """Each curve's slope at its quiescent point beside the small-signal fit that the model keeps."""
+    print(f"{band} vtoi: dc slope {1e6 * curves['vtoi'].slope:.2f} uS, small-signal {1e6 * ladder.vtoi.gv:.2f} uS")
+    for integ in (ladder.integ1, ladder.integ2, ladder.integ3):
+        leak = integ.g_d + integ.g_own - integ.node_a(0.0).real * integ.gm
+        node = curves[integ.name]
+        print(f"{band} {integ.name} node B: dc slope {1e6 * node.slope:.2f} uA/V of current into A, "
+              f"small-signal {-1e6 * leak / integ.node_a(0.0).real:.2f} uA/V, B at {node.x0:.4f} V")
+        for copy, gain in integ.copies.items():
+            curve = curves[f"{integ.name}.{copy}"]
+            print(f"{band} {integ.name} copy {copy}: dc slope {-1e3 * curve.slope:.4f} mS, small-signal {1e3 * gain:.4f} mS, "
+                  f"B from {curve.low:+.3f} to {curve.high:+.3f} V around quiescent")
+
+
+def tone_run(ladder, curves, band, frequency, density):
+    spec = benches.RANGES[band]
+    sample_rate = SAMPLES_PER_PERIOD * spec["target"]
+    exact, periods = tone.coherent(frequency, sample_rate, SAMPLES)
+    record = tone.TimeModel(ladder, curves).run(AMPLITUDE, exact, sample_rate, SAMPLES, SETTLE)
+    noisy = tone.add_noise(record, sample_rate, density, seed=SEED)
+    return tone.analyse(noisy, sample_rate, periods, spec["stop"]), tone.analyse(record, sample_rate, periods, spec["stop"])
+
+
+def print_spectrum(label, small_signal, result, quiet):
+    gain = 20 * math.log10(result.amplitude / AMPLITUDE)
+    harmonics = " ".join(f"{order}:{value:.1f}" for order, value in enumerate(result.harmonics, start=2))
+    print(f"{label}: tone {result.tone / 1e6:.4f} MHz, gain {gain:.3f} dB against {small_signal:.3f} dB small-signal, "
+          f"THD {result.thd_dbc:.2f} dBc (without noise {quiet.thd_dbc:.2f} dBc), harmonics in dBc {harmonics}")
+    print(f"{label}: noise floor {1e9 * result.floor:.1f} nV/sqrt(Hz), {1e6 * result.noise_rms:.0f} uV rms to the "
+          f"stopband edge, {20 * math.log10(result.amplitude / math.sqrt(2) / result.noise_rms):.2f} dB below the tone")
+
+
+def plot_spectra(results, path, corner):
+    figure, axes = plt.subplots(1, len(results), figsize=(8.0, 3.0), dpi=80, sharey=True)
+    for axis, (label, result) in zip(np.atleast_1d(axes), results.items()):
+        band = result.frequency <= 8 * result.tone
+        level = 10 * np.log10(np.maximum(result.density[band] * (result.frequency[1] - result.frequency[0]), 1e-30)
+                              / (result.amplitude ** 2 / 2))
+        axis.plot(result.frequency[band] / 1e6, level, linewidth=0.5)
+        axis.set_title(f"{label}, THD {result.thd_dbc:.1f} dBc", fontsize=9)
+        axis.set_xlabel("frequency (MHz)", fontsize=8)
+        axis.set_ylim(-140, 5)
+        axis.grid(True, linewidth=0.3)
+        axis.tick_params(labelsize=7)
+    np.atleast_1d(axes)[0].set_ylabel("dBc per bin", fontsize=8)
+    figure.suptitle(f"hoyladder ladder model, full-scale tones at {corner}", fontsize=9)
+    figure.tight_layout()
+    pathlib.Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    print(f"spectrum written to {path}")
+
+
+def tone_bench(bench, density, plot):
+    curves = dc_curves(bench)
+    results = {}
+    for band, spec in benches.RANGES.items():
+        code = bench.find_code(band)
+        ladder = benches.block_ladder(bench, band, code)
+        print_slopes(band, ladder, curves)
+        for frequency, label in ((1e6, "1mhz"), (spec["tone"], "edge")):
+            result, quiet = tone_run(ladder, curves, band, frequency, density)
+            small_signal = 20 * math.log10(abs(ladder.response([result.tone])[0]))
+            print_spectrum(f"{band} code {code} full scale at {frequency / 1e6:.2f} MHz, model", small_signal, result, quiet)
+            benches.figure(f"tone_thd_{label}_{band}_dbc", result.thd_dbc)
+            benches.figure(f"tone_floor_{label}_{band}_nv", 1e9 * result.floor)
+            if label == "edge":
+                results[f"{band[:-1]} MHz range, {result.tone / 1e6:.2f} MHz"] = result
+    plot_spectra(results, plot, os.environ.get("SIGNOFF_CORNER", "its corner"))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        print("usage: python3 -m hoyladder.tone_bench (a command bench of benches/tone.toml)", file=sys.stderr)
+        return 2
+    bench = benches.Bench.from_signoff("tone")
+    density = 1e-9 * float(os.environ.get("TONE_DENSITY_NV", WHITE_DENSITY_NV))
+    print(f"output noise: white, {1e9 * density:.1f} nV/sqrt(Hz), seed {SEED}")
+    try:
+        tone_bench(bench, density, bench.folder / "tone_spectrum.png")
+    except (spice.SimulationError, rawfile.RawFileError, measure.MeasurementError, model.ModelError, trim.TrimError,
+            KeyError, ValueError) as error:
+        print(f"tone failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
