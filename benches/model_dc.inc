@@ -1,7 +1,8 @@
 * dc sweeps for the ladder model's large-signal transfers: vtoi, each integrator and itov apart, in the loads of
 * benches/model_blocks.inc
-* parameters: vcm, and rhold and vhold, which hold VINT at its operating point during the sweeps
-* swept sources: vd (differential input), ia1 and ia3 (current into A1 and A3), ix (integ2's servo target)
+* parameters: vcm, rhold and vhold, which hold VINT at its operating point during the sweeps, rha and rhb, which
+* hold every node A and B at va1 to va3 and vb1 to vb3, and kservo, integ2's servo gain
+* swept sources: vd (differential input), ia1 to ia3 (current into A1 to A3), ix (integ2's servo target), vhb1 to vhb3
 .include cells/integ1.spice
 .include cells/integ2.spice
 .include cells/integ3.spice
@@ -48,6 +49,10 @@ vpv iv a1 0
 xi1 a1 b1 l12 vint vdda 0 rangeh t0 t1 t2 t3 t4 integ1
 xw1a a1 0 cparasitic c=15f
 ia1 0 a1 0
+vha1 ha1 0 {va1}
+rha1 ha1 a1 {rha}
+vhb1 hb1 0 {vb1}
+rhb1 hb1 b1 {rhb}
 xr21n b1 bq 0 0 sg13_hv_nmos w=17.5u l=1.2u ng=10
 xr21p b1 bq vintq vintq sg13_hv_pmos w=42u l=0.8u ng=10
 vp12 l12 l12r 0
@@ -58,6 +63,11 @@ xw12 l12r 0 cparasitic c=15f
 * integ2, with a probe on the replica of integ1's copy into A2
 xi2 a2 b2 l21 l23 vint vdda 0 rangeh t0 t1 t2 t3 t4 integ2
 xw2a a2 0 cparasitic c=15f
+ia2 0 a2 0
+vha2 ha2 0 {va2}
+rha2 ha2 a2 {rha}
+vhb2 hb2 0 {vb2}
+rhb2 hb2 b2 {rhb}
 xr12n a2p bs2 0 0 sg13_hv_nmos w=21u l=1.2u ng=12
 xr12p a2p bs2 vintq vintq sg13_hv_pmos w=50.4u l=0.8u ng=12
 vpa2 a2p a2 0
@@ -78,13 +88,17 @@ xw23 l23r 0 cparasitic c=15f
 hsense sense 0 vp23 1
 rservo sense slow 1e6
 cservo slow 0 1
-gservo 0 bs2 slow 0 1
+gservo 0 bs2 slow 0 {kservo}
 ix 0 bs2 0
 
 * integ3
 xi3 a3 b3 l32 s3 vint vdda 0 rangeh t0 t1 t2 t3 t4 integ3
 xw3a a3 0 cparasitic c=15f
 ia3 0 a3 0
+vha3 ha3 0 {va3}
+rha3 ha3 a3 {rha}
+vhb3 hb3 0 {vb3}
+rhb3 hb3 b3 {rhb}
 xr23n a3 bq 0 0 sg13_hv_nmos w=31.5u l=1.2u ng=18
 xr23p a3 bq vintq vintq sg13_hv_pmos w=75.6u l=0.8u ng=18
 vp32 l32 l32r 0

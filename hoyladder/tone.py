@@ -9,7 +9,9 @@ Each integrator is the small-signal cell of hoyladder.model written as node equa
 
 where bank(v_B) is the current into C_B behind its series resistance tau_B / C_B, and i_j is copy j's current into
 its load. R_B and R_j are the departures of the measured static curves from their tangents at the quiescent point:
-R_B of the current into A that holds node B at v_B, R_j of copy j's current. vtoi gives tau_v Is' = gv v_d + R_v(v_d)
+R_B of the current into A that holds node B at v_B, R_j of copy j's current. Instead of R_B, each of the cell's
+device groups (the A pair, the inverter, the feedback pair and B's diode with the own copy) can take its own curve,
+its departure scaled to the fitted transconductance that it replaces. vtoi gives tau_v Is' = gv v_d + R_v(v_d)
 - Is, and itov stays linear, a2 OUT'' + a1 OUT' + OUT = z i_S. With every curve missing the model is exactly the
 small-signal ladder.
 """
@@ -24,6 +26,9 @@ from scipy.interpolate import CubicSpline
 from .model import ModelError
 
 CURVES = ("vtoi", "integ1", "integ1.to2", "integ2", "integ2.to1", "integ2.to3", "integ3", "integ3.to2", "integ3.out")
+# the cell's own devices, each from a sweep with the other node held: they replace the node-B curve
+ELEMENTS = ("pair", "inverter", "feedback", "diode")
+CURVES += tuple(f"integ{number}.{element}" for number in (1, 2, 3) for element in ELEMENTS)
 TABLE_POINTS = 4097
 MINIMUM_POINTS = 8
 HARMONICS = 7
@@ -171,6 +176,18 @@ class TimeModel:
                 mass[b, b] = integ.c_b
             if integ.name in curves:
                 self.nonlinear.append((b, b, integ.node_a(0.0).real, curves[integ.name]))
+            elements = [element for element in ELEMENTS if f"{integ.name}.{element}" in curves]
+            if elements and integ.name in curves:
+                raise ModelError(f"{integ.name}: the node-B curve and the curves of its devices would count twice")
+            # each device's departure in volts of its controlling node, times the fitted transconductance
+            for element, row, column, coefficient in (("pair", a, a, -integ.g_a), ("feedback", a, b, -integ.gm),
+                                                      ("inverter", b, a, -integ.gm_ab),
+                                                      ("diode", b, b, -(integ.g_d + integ.g_own))):
+                curve = curves.get(f"{integ.name}.{element}")
+                if curve:
+                    if curve.slope == 0:
+                        raise ModelError(f"{integ.name} {element}: the curve has no slope at its quiescent point")
+                    self.nonlinear.append((row, column, coefficient / curve.slope, curve))
 
             # output copies
             for copy, gain in integ.copies.items():

@@ -41,9 +41,13 @@ WHITE_DENSITY_NV = 56.0
 SEED = 1
 
 
-def sweep_values(plot, name):
+# with every node B held, then every node A, each cell's device groups one at a time
+HELD_B_SWEEPS = {"ia1": (-150e-6, 150e-6, 2e-6), "ia2": (-150e-6, 150e-6, 2e-6), "ia3": (-200e-6, 200e-6, 2e-6)}
+HELD_A_SPAN = (-0.3, 0.3, 0.005)
+
+
+def sweep_values(plot, name, low, high, step):
     """The swept values of one DC plot, checked against the sweep asked for."""
-    low, high, step = SWEEPS[name]
     values = np.real(next(iter(plot.variables.values())))
     count = int(round((high - low) / step)) + 1
     if values.size != count or not (math.isclose(values[0], low, abs_tol=step / 100)
@@ -53,51 +57,93 @@ def sweep_values(plot, name):
 
 
 def dc_curves(bench, conditions=None):
-    """Every static curve of the time-domain model, from DC sweeps with VINT held at its operating point."""
-    plots = bench.simulate("op\nwrite RAW v(vint)", {"rhold": RELEASED, "vhold": 0}, conditions,
+    """Every static curve of the time-domain model, from DC sweeps with VINT held at its operating point.
+
+    Returns the curves of the node-B model and of the cell model, which share vtoi's and the copies'.
+    """
+    released = {"rhold": RELEASED, "vhold": 0, "rha": RELEASED, "rhb": RELEASED, "kservo": 1,
+                **{f"v{node}{number}": 0 for node in "ab" for number in (1, 2, 3)}}
+    nodes = [f"v({node}{number})" for node in "ab" for number in (1, 2, 3)]
+    plots = bench.simulate(f"op\nwrite RAW v(vint) {' '.join(nodes)}", released, conditions,
                            fixture_path=DC_FIXTURE, sources="")
-    vint = float(np.real(rawfile.find(plots, "Operating Point")["v(vint)"][0]))
+    operating = rawfile.find(plots, "Operating Point")
+    vint = float(np.real(operating["v(vint)"][0]))
+    held = dict(released, rhold=HELD, vhold=vint)
+    for node in nodes:
+        held[f"v{node[2:-1]}"] = float(np.real(operating[node][0]))
+
+    sweeps = []
     body = ["set appendwrite"]
     for name, (low, high, step) in SWEEPS.items():
         body += [f"dc {name} {low:g} {high:g} {step:g}", f"write RAW {' '.join(VECTORS[name])}"]
-    plots = [plot for plot in bench.simulate("\n".join(body), {"rhold": HELD, "vhold": vint}, conditions,
-                                             fixture_path=DC_FIXTURE, sources="")
+        sweeps.append((name, low, high, step))
+    # integ2's servo is switched off while its nodes are held, or it would drive its replica against the hold
+    body += [f"alterparam rhb={HELD}", "alterparam kservo=0", "reset"]
+    for name, (low, high, step) in HELD_B_SWEEPS.items():
+        number = name[-1]
+        body += [f"dc {name} {low:g} {high:g} {step:g}", f"write RAW v(a{number}) i(vhb{number})"]
+        sweeps.append((f"held B {name}", low, high, step))
+    body += [f"alterparam rha={HELD}", "reset"]
+    for number in (1, 2, 3):
+        level = held[f"vb{number}"]
+        low, high, step = (level + HELD_A_SPAN[0], level + HELD_A_SPAN[1], HELD_A_SPAN[2])
+        body += [f"dc vhb{number} {low:.6f} {high:.6f} {step:g}", f"write RAW v(b{number}) i(vha{number}) i(vhb{number})"]
+        sweeps.append((f"held A vhb{number}", low, high, step))
+    plots = [plot for plot in bench.simulate("\n".join(body), held, conditions, fixture_path=DC_FIXTURE, sources="")
              if plot.name.lower().startswith("dc transfer")]
-    if len(plots) != len(SWEEPS):
-        raise rawfile.RawFileError(f"expected {len(SWEEPS)} DC sweeps, found {len(plots)}")
-    runs = dict(zip(SWEEPS, plots))
-    swept = {name: sweep_values(plot, name) for name, plot in runs.items()}
+    if len(plots) != len(sweeps):
+        raise rawfile.RawFileError(f"expected {len(sweeps)} DC sweeps, found {len(plots)}")
+    runs = {name: plot for (name, *_), plot in zip(sweeps, plots)}
+    swept = {name: sweep_values(runs[name], name, low, high, step) for name, low, high, step in sweeps}
 
     def vector(name, node):
         return np.real(runs[name][node])
 
-    curves = {
+    shared = {
         "vtoi": tone.Curve.from_sweep("vtoi", swept["vd"], swept["vd"], vector("vd", "i(vpv)")),
-        "integ1": tone.Curve.from_sweep("integ1", swept["ia1"], vector("ia1", "v(b1)"), swept["ia1"], monotonic=False),
         "integ1.to2": tone.Curve.from_sweep("integ1.to2", swept["ia1"], vector("ia1", "v(b1)"), vector("ia1", "i(vp12)")),
-        "integ2": tone.Curve.from_sweep("integ2", swept["ix"], vector("ix", "v(b2)"), vector("ix", "i(vpa2)"), monotonic=False),
         "integ2.to1": tone.Curve.from_sweep("integ2.to1", swept["ix"], vector("ix", "v(b2)"), vector("ix", "i(vp21)")),
         "integ2.to3": tone.Curve.from_sweep("integ2.to3", swept["ix"], vector("ix", "v(b2)"), vector("ix", "i(vp23)")),
-        "integ3": tone.Curve.from_sweep("integ3", swept["ia3"], vector("ia3", "v(b3)"), swept["ia3"], monotonic=False),
         "integ3.to2": tone.Curve.from_sweep("integ3.to2", swept["ia3"], vector("ia3", "v(b3)"), vector("ia3", "i(vp32)")),
         "integ3.out": tone.Curve.from_sweep("integ3.out", swept["ia3"], vector("ia3", "v(b3)"), vector("ia3", "i(vp3s)")),
     }
+    node_model = dict(shared)
+    node_model["integ1"] = tone.Curve.from_sweep("integ1", swept["ia1"], vector("ia1", "v(b1)"), swept["ia1"], monotonic=False)
+    node_model["integ2"] = tone.Curve.from_sweep("integ2", swept["ix"], vector("ix", "v(b2)"), vector("ix", "i(vpa2)"),
+                                                 monotonic=False)
+    node_model["integ3"] = tone.Curve.from_sweep("integ3", swept["ia3"], vector("ia3", "v(b3)"), swept["ia3"], monotonic=False)
+    cell_model = dict(shared)
+    for number in (1, 2, 3):
+        name, a_sweep, b_sweep = f"integ{number}", f"held B ia{number}", f"held A vhb{number}"
+        v_a = vector(a_sweep, f"v(a{number})")
+        step_b = swept[b_sweep] - held[f"vb{number}"]
+        v_b = vector(b_sweep, f"v(b{number})")
+        cell_model[f"{name}.pair"] = tone.Curve.from_sweep(f"{name}.pair", swept[a_sweep], v_a, swept[a_sweep])
+        cell_model[f"{name}.inverter"] = tone.Curve.from_sweep(f"{name}.inverter", swept[a_sweep], v_a,
+                                                               vector(a_sweep, f"i(vhb{number})"))
+        cell_model[f"{name}.feedback"] = tone.Curve.from_sweep(f"{name}.feedback", step_b, v_b,
+                                                               vector(b_sweep, f"i(vha{number})"))
+        cell_model[f"{name}.diode"] = tone.Curve.from_sweep(f"{name}.diode", step_b, v_b, vector(b_sweep, f"i(vhb{number})"))
     print(f"dc sweeps with VINT held at {vint:.4f} V")
-    return curves
+    return node_model, cell_model
 
 
-def print_slopes(band, ladder, curves):
+def print_slopes(band, ladder, node_model, cell_model):
     """Each curve's slope at its quiescent point beside the small-signal fit that the model keeps."""
-    print(f"{band} vtoi: dc slope {1e6 * curves['vtoi'].slope:.2f} uS, small-signal {1e6 * ladder.vtoi.gv:.2f} uS")
+    print(f"{band} vtoi: dc slope {1e6 * node_model['vtoi'].slope:.2f} uS, small-signal {1e6 * ladder.vtoi.gv:.2f} uS")
     for integ in (ladder.integ1, ladder.integ2, ladder.integ3):
         leak = integ.g_d + integ.g_own - integ.node_a(0.0).real * integ.gm
-        node = curves[integ.name]
+        node = node_model[integ.name]
         print(f"{band} {integ.name} node B: dc slope {1e6 * node.slope:.2f} uA/V of current into A, "
               f"small-signal {-1e6 * leak / integ.node_a(0.0).real:.2f} uA/V, B at {node.x0:.4f} V")
         for copy, gain in integ.copies.items():
-            curve = curves[f"{integ.name}.{copy}"]
+            curve = node_model[f"{integ.name}.{copy}"]
             print(f"{band} {integ.name} copy {copy}: dc slope {-1e3 * curve.slope:.4f} mS, small-signal {1e3 * gain:.4f} mS, "
                   f"B from {curve.low:+.3f} to {curve.high:+.3f} V around quiescent")
+        fitted = {"pair": integ.g_a, "inverter": integ.gm_ab, "feedback": integ.gm, "diode": integ.g_d + integ.g_own}
+        print(f"{band} {integ.name} devices, dc slope against small-signal in mS: " + ", ".join(
+            f"{element} {1e3 * abs(cell_model[f'{integ.name}.{element}'].slope):.4f} against {1e3 * value:.4f}"
+            for element, value in fitted.items()))
 
 
 def tone_run(ladder, curves, band, frequency, density):
@@ -139,20 +185,22 @@ def plot_spectra(results, path, corner):
 
 
 def tone_bench(bench, density, plot):
-    curves = dc_curves(bench)
+    node_model, cell_model = dc_curves(bench)
     results = {}
     for band, spec in benches.RANGES.items():
         code = bench.find_code(band)
         ladder = benches.block_ladder(bench, band, code)
-        print_slopes(band, ladder, curves)
+        print_slopes(band, ladder, node_model, cell_model)
         for frequency, label in ((1e6, "1mhz"), (spec["tone"], "edge")):
-            result, quiet = tone_run(ladder, curves, band, frequency, density)
-            small_signal = 20 * math.log10(abs(ladder.response([result.tone])[0]))
-            print_spectrum(f"{band} code {code} full scale at {frequency / 1e6:.2f} MHz, model", small_signal, result, quiet)
-            benches.figure(f"tone_thd_{label}_{band}_dbc", result.thd_dbc)
-            benches.figure(f"tone_floor_{label}_{band}_nv", 1e9 * result.floor)
-            if label == "edge":
-                results[f"{band[:-1]} MHz range, {result.tone / 1e6:.2f} MHz"] = result
+            for curves, kind in ((node_model, "node"), (cell_model, "cell")):
+                result, quiet = tone_run(ladder, curves, band, frequency, density)
+                small_signal = 20 * math.log10(abs(ladder.response([result.tone])[0]))
+                print_spectrum(f"{band} code {code} full scale at {frequency / 1e6:.2f} MHz, {kind} curves, model",
+                               small_signal, result, quiet)
+                benches.figure(f"tone_{kind}_thd_{label}_{band}_dbc", result.thd_dbc)
+                benches.figure(f"tone_{kind}_floor_{label}_{band}_nv", 1e9 * result.floor)
+                if label == "edge" and kind == "cell":
+                    results[f"{band[:-1]} MHz range, {result.tone / 1e6:.2f} MHz"] = result
     plot_spectra(results, plot, os.environ.get("SIGNOFF_CORNER", "its corner"))
 
 

@@ -195,7 +195,29 @@ def test_dc_sweep_of_another_range_fails():
     low, high, step = tone_bench.SWEEPS["ia1"]
     good = rawfile.Plot("dc", "DC transfer characteristic", ("real",),
                         {"i(i-sweep)": np.arange(low, high + step / 2, step)})
-    assert tone_bench.sweep_values(good, "ia1").size == 301
+    assert tone_bench.sweep_values(good, "ia1", low, high, step).size == 301
     short = dataclasses.replace(good, variables={"i(i-sweep)": np.arange(low, high / 2, step)})
     with pytest.raises(rawfile.RawFileError):
-        tone_bench.sweep_values(short, "ia1")
+        tone_bench.sweep_values(short, "ia1", low, high, step)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_device_curve_matches_the_node_curve_it_replaces(sign):
+    # at integ1 of the ideal ladder (leak 1, diode and own copy 2) an extra 2 k v^3 through B's diode is the
+    # node curve -v - 2 k v^3 of the current into A
+    cubic = 0.5
+    ladder = model.ideal()
+    node = {"integ1": tone.Curve.from_function("integ1", lambda x: -x - 2 * cubic * x ** 3, -0.6, 0.6)}
+    device = {"integ1.diode": tone.Curve.from_function("integ1.diode", lambda x: sign * 2 * (x + cubic * x ** 3),
+                                                       -0.6, 0.6)}
+    _, _, by_node = gain_db(ladder, 0.3, node, amplitude=0.4)
+    _, _, by_device = gain_db(ladder, 0.3, device, amplitude=0.4)
+    assert by_node.harmonics[1] > -70
+    assert by_device.harmonics[1] == pytest.approx(by_node.harmonics[1], abs=0.01)
+    assert by_device.amplitude == pytest.approx(by_node.amplitude, rel=1e-6)
+
+
+def test_node_and_device_curves_of_one_cell_fail():
+    curve = tone.Curve.from_function("any", lambda x: x, -1, 1)
+    with pytest.raises(ModelError, match="twice"):
+        tone.TimeModel(model.ideal(), {"integ2": curve, "integ2.pair": curve})
