@@ -28,7 +28,7 @@ VECTORS = {
     "ix": ("v(b2)", "i(vpa2)", "i(vp21)", "i(vp23)"),
     "ia3": ("v(b3)", "i(vp32)", "i(vp3s)"),
 }
-RELEASED = 1e15   # rhold with VINT free, for the operating point
+RELEASED = 1e15   # a hold resistor with its node left free
 HELD = 1e-3
 
 SAMPLES = 2 ** 16
