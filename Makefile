@@ -5,7 +5,7 @@ CROSSING_BENCHES := func stab startup power
 CROSSING_SAMPLED := ac trim
 CROSSING_BLOCKS := bias_op lshift_tran vtoi_dc itov_ac ladder_ac
 
-.PHONY: all deps response plots gmid gds unit signoff test crossings model-mismatch clean
+.PHONY: all deps response plots gmid gds unit signoff test crossings model-mismatch tone tone-plot clean
 
 all: response
 
@@ -64,6 +64,20 @@ model-mismatch: gds
 	@mkdir -p build/model_mismatch
 	signoff sim benches/model_mismatch.toml spread --corner $(MODEL_CORNER) --samples 8 -j $(CROSSING_JOBS) \
 	  --out build/model_mismatch/$(MODEL_CORNER) | tee build/model_mismatch/$(MODEL_CORNER).log
+
+# outside CI: full-scale tones through the ladder model at one corner, with the static transfers from DC sweeps;
+# tone-plot refreshes the committed spectrum
+TONE_CORNER ?= tt
+TONE_DENSITY_NV ?= 56
+tone: gds
+	@mkdir -p build/tone
+	TONE_DENSITY_NV=$(TONE_DENSITY_NV) signoff sim benches/tone.toml tone --corner $(TONE_CORNER) --samples 0 -j 1 \
+	  --out build/tone/$(TONE_CORNER) > build/tone/$(TONE_CORNER).log 2>&1; status=$$?; \
+	cat build/tone/$(TONE_CORNER).log; find build/tone/$(TONE_CORNER) -name command.log -exec cat {} \; ; \
+	find build/tone/$(TONE_CORNER) -name tone_spectrum.png -exec cp {} build/tone_spectrum.png \; ; exit $$status
+
+tone-plot: tone
+	cp build/tone_spectrum.png doc/tone_spectrum.png
 
 clean:
 	rm -rf build
