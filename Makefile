@@ -68,7 +68,8 @@ model-mismatch: gds
 # outside CI: full-scale tones through the ladder model at one corner, with the static transfers from DC sweeps;
 # tone-plot refreshes the committed spectrum
 TONE_CORNER ?= tt
-TONE_DENSITY_NV ?= 56
+# empty for the model's own noise spectrum, or a white density in nV/sqrt(Hz)
+TONE_DENSITY_NV ?=
 tone: gds
 	@mkdir -p build/tone
 	TONE_DENSITY_NV=$(TONE_DENSITY_NV) signoff sim benches/tone.toml tone --corner $(TONE_CORNER) --samples 0 -j 1 \

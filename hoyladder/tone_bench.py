@@ -35,9 +35,6 @@ SAMPLES = 2 ** 16
 SETTLE = 4096
 SAMPLES_PER_PERIOD = 64
 AMPLITUDE = 0.5   # full scale, peak of INP - INN
-# white output density until the model's own noise spectrum is used: the 435 uV of white noise above 1 MHz of the
-# revised filter (doc/notes/noise.md, ss_hot, 20 MHz range) spread evenly over 1 to 60 MHz
-WHITE_DENSITY_NV = 56.0
 SEED = 1
 
 
@@ -184,13 +181,30 @@ def plot_spectra(results, path, corner):
     print(f"spectrum written to {path}")
 
 
-def tone_bench(bench, density, plot):
+def model_density(bench, band, code, ladder):
+    """The model's own output noise density at this corner and code, from the blocks' .noise runs."""
+    sweep, densities = benches.block_noise(bench, band, code)
+    grid = np.geomspace(sweep[0], sweep[-1], 400)
+    power = sum(ladder.noise_parts(grid, sweep, densities).values())
+    print(f"{band} output noise: the model's own spectrum, {1e9 * math.sqrt(power[0]):.0f} nV/sqrt(Hz) at "
+          f"{grid[0]:g} Hz, held at {1e9 * math.sqrt(power[-1]):.1f} nV/sqrt(Hz) above {grid[-1] / 1e6:g} MHz")
+
+    def density(frequency):
+        # beyond the noise sweep the density is held at its ends, outside every band that the spectrum reads
+        frequency = min(max(frequency, grid[0]), grid[-1])
+        return math.sqrt(math.exp(np.interp(math.log(frequency), np.log(grid), np.log(power))))
+
+    return density
+
+
+def tone_bench(bench, white, plot):
     node_model, cell_model = dc_curves(bench)
     results = {}
     for band, spec in benches.RANGES.items():
         code = bench.find_code(band)
         ladder = benches.block_ladder(bench, band, code)
         print_slopes(band, ladder, node_model, cell_model)
+        density = white if white is not None else model_density(bench, band, code, ladder)
         for frequency, label in ((1e6, "1mhz"), (spec["tone"], "edge")):
             for curves, kind in ((node_model, "node"), (cell_model, "cell")):
                 result, quiet = tone_run(ladder, curves, band, frequency, density)
@@ -210,10 +224,12 @@ def main(argv=None):
         print("usage: python3 -m hoyladder.tone_bench (a command bench of benches/tone.toml)", file=sys.stderr)
         return 2
     bench = benches.Bench.from_signoff("tone")
-    density = 1e-9 * float(os.environ.get("TONE_DENSITY_NV", WHITE_DENSITY_NV))
-    print(f"output noise: white, {1e9 * density:.1f} nV/sqrt(Hz), seed {SEED}")
+    white = None
+    if os.environ.get("TONE_DENSITY_NV"):
+        white = 1e-9 * float(os.environ["TONE_DENSITY_NV"])
+        print(f"output noise: white, {1e9 * white:.1f} nV/sqrt(Hz), seed {SEED}")
     try:
-        tone_bench(bench, density, bench.folder / "tone_spectrum.png")
+        tone_bench(bench, white, bench.folder / "tone_spectrum.png")
     except (spice.SimulationError, rawfile.RawFileError, measure.MeasurementError, model.ModelError, trim.TrimError,
             KeyError, ValueError) as error:
         print(f"tone failed: {error}", file=sys.stderr)

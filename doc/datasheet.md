@@ -117,8 +117,25 @@ The untrimmed cutoff at code 16 lies within about 20 % of the target over proces
 
 ## The model
 
-hoyladder/model.py gives the filter's response from block runs at a corner and code (doc/notes/model.md). Its cutoff agrees with the transistors within the model rows above, and its spread under mismatch is recorded there.
+hoyladder/model.py gives the filter's response and output noise from block runs at a corner and code (doc/notes/model.md), and hoyladder/tone.py runs the same ladder in the time domain with each block's static transfer from a DC sweep (doc/tone.md). The model rows above compare its cutoff with the transistors'.
+
+Output noise and dynamic range, model beside the transistors' .noise, both trimmed as a die is (1 kHz to 60 MHz in the 20 MHz range, to 15 MHz in the 5 MHz range):
+
+| corner | range | model noise (uV rms) | model dr (dB) | transistors' dr (dB) |
+|---|---|---|---|---|
+| tt | 20 MHz | 442.0 | 58.06 | 58.12 |
+| tt | 5 MHz | 276.7 | 62.13 | 62.18 |
+| ss_hot | 20 MHz | 498.5 | 57.02 | 57.06 |
+| ss_hot | 5 MHz | 303.2 | 61.33 | 61.27 |
+| ss_cold | 20 MHz | 386.0 | 59.24 | 59.31 |
+| ss_cold | 5 MHz | 251.3 | 62.97 | 63.01 |
+
+The model figures come from the model bench (`signoff sim signoff/hoyladder.toml model --corner CORNER --samples 0 -j 1`, block runs of the schematic blocks with the extracted integ2) and leave out the rail's and the bias cell's noise on VINT. The transistors' figures are the dr rows of the whole run of 2026-12-23 at commit 1db11c2 (schematic with the extracted integ2).
+
+The long tone spectra of the model at tt give -46 to -51 dBc for full-scale tones at 1 MHz and at 0.93 of the ripple edge, with the noise floor of the model's own spectrum. The transistors give -36.8 and -35.3 dBc at the edge (README), so the model misses about 10 dB of the distortion there. doc/tone.md records the runs and what the model lacks (nonlinear capacitances, itov's large-signal behaviour and offsets between blocks).
+
+![Model spectra of full-scale tones at 0.93 of the ripple edge, tt](tone_spectrum.png)
 
 ## Unmet and open items
 
-signoff/pending lists what is not met or not built, each with its reason.
+Every binding row of the specification is met in the run named above the characteristics table. The stretch rows, which gate nothing, are missed: the ripple is 1.255 dB at worst in the 20 MHz range (ss_hot) and 1.062 dB in the 5 MHz range (ff_cold) against 1.0 dB, and the supply rejection at 1 MHz is 38.4 dB (20 MHz range) and 35.8 dB (5 MHz range) at ss_hot against 40 dB. The model's long tone spectra show about 10 dB less distortion at the band edge than the transistors (doc/tone.md). signoff/pending lists what is not met or not built, and is empty in this release.

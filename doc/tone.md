@@ -25,7 +25,7 @@ Node A, node B, the bank's series resistance, each copy's delay, vtoi's pole and
 
 The record holds 2^16 samples after 4096 samples of settling from rest. The tone is moved to the nearest odd number of periods in the record (0.9961 MHz and 16.9727 MHz in the 20 MHz range). The spectrum uses a four-term Blackman-Harris window, with each tone summed over 4 bins either side. The noise floor is the mean density between the tone and its harmonics up to the stopband edge (60 MHz and 15 MHz).
 
-Output noise is added to the record as a Gaussian sequence with a fixed seed (1) and a given one-sided density, which can be a function of frequency. Until the model's own noise spectrum is available, the density is white, 56 nV/sqrt(Hz) by default (`TONE_DENSITY_NV`). That is the 435 uV of white noise above 1 MHz of the revised filter in doc/notes/noise.md (ss_hot, 20 MHz range) spread evenly over 1 to 60 MHz, so it sets the floor's level only roughly. With this seed the floor is read 3 % below the density given in the 20 MHz range, which is within the spread of the estimate over about 3000 bins (scratch runs of the same noise on a pure tone read 1.3 % below to 0.6 % above with seeds 2 to 5).
+Output noise is added to the record as a Gaussian sequence with a fixed seed (1) and a given one-sided density, which can be a function of frequency. By default the density is the model's own output noise spectrum at the same corner and code, from the blocks' .noise runs (`benches.block_noise` and `Ladder.noise_parts`, doc/notes/model.md), held at its last value above the top of the noise sweep (1.4 times the stopband edge), where no figure is read. `TONE_DENSITY_NV` sets a white density in its place. The first runs below used a white 56 nV/sqrt(Hz), the 435 uV of white noise above 1 MHz of the revised filter in doc/notes/noise.md (ss_hot, 20 MHz range) spread evenly over 1 to 60 MHz. With seed 1 the floor of a white density is read 3 % below the density given in the 20 MHz range, which is within the spread of the estimate over about 3000 bins (scratch runs of the same noise on a pure tone read 1.3 % below to 0.6 % above with seeds 2 to 5).
 
 ## Use
 
@@ -38,7 +38,7 @@ benches/tone.toml includes signoff/hoyladder.toml, so the bench runs with the ex
 
 ## Results
 
-`make tone` on 2026-12-23 at tt, commit 4191ca9, schematic with the extracted integ2, took 205 s on one core. Every figure is from the model. The trim code was 15 in both ranges. The figures with node curves are the same as those of the first passing run (commit 1c07b7b, which had node curves only).
+`make tone TONE_DENSITY_NV=56` on 2026-12-23 at tt, commit 4191ca9, schematic with the extracted integ2, took 205 s on one core, with the white density. Every figure is from the model. The trim code was 15 in both ranges. The figures with node curves are the same as those of the first passing run (commit 1c07b7b, which had node curves only).
 
 | range | tone | curves | gain, model | small-signal gain | THD, model | H2 | H3 | H4 to H7 | noise floor, model |
 |---|---|---|---|---|---|---|---|---|---|
@@ -53,9 +53,11 @@ benches/tone.toml includes signoff/hoyladder.toml, so the bench runs with the ex
 
 The THD without the added noise differed by under 0.1 dB. The noise to the stopband edge was 419 to 424 uV rms in the 20 MHz range and 212 to 213 uV in the 5 MHz range, 58.0 and 63.6 dB below the tone. In a linear run of the same fitted ladder the fixed step gave -0.018 dB of gain error at the 20 MHz range's edge tone against model.Ladder's response (scratch run, schematic, code 15).
 
+With the model's own noise spectrum (`make tone` at tt after the merge into main, 216 s on one core, model) every THD figure stayed within 0.03 dB of the table. The floor between the tones read 51.8 to 52.5 nV/sqrt(Hz) in the 20 MHz range and 61.9 to 62.2 nV/sqrt(Hz) in the 5 MHz range, with 401 to 406 uV and 240 to 241 uV rms to the stopband edge, 58.4 and 62.5 to 62.8 dB below the tone. The floor follows the spectrum's flicker rise toward low frequency, which the white density lacked, so it reads higher in the 5 MHz range, where the band between the tones lies lower. The plot below is from this run.
+
 The DC sweeps agree with the small-signal fit at the quiescent point. vtoi's slope, every copy's transconductance, every device group's slope and the slopes at B1 and B3 matched the fitted values to four digits (for example 0.7748 mS for integ1's copy into A2, 0.6393 mS for its inverter and -396.95 uA/V at B1). At B2 the current into A2 stayed between 0.11 and 0.54 uA over the sweep, so node B2 holds no static load of its own (0.13 uA/V against -0.71 uA/V fitted).
 
-![Spectra of the full-scale tones at 0.93 of the ripple edge, model with cell curves, tt](tone_spectrum.png)
+![Spectra of the full-scale tones at 0.93 of the ripple edge, model with cell curves and its own noise, tt](tone_spectrum.png)
 
 The first `make tone` failed with "the time step did not converge", because the convergence test scaled itov's slope state in volts instead of volts per second. The figures above are from runs after that repair.
 
