@@ -11,14 +11,14 @@ bias -> IB -> rail -> VINT (integrators), VN (itov reference)
 DVDD pins EN, RANGE, TRIM[4:0] -> lshift -> ENH, RANGEH, TRIMH[4:0] at VDDA level
 ```
 
-Full scale is 90 uA peak of signal current at the summing node S, which itov turns into 0.5 V peak at OUT through 5.6 kOhm. The ladder is node-scaled: node B of integ1 works at the scale of the input current Is, integ2's at twice it and integ3's at 1.8 times, and each integrator's capacitor follows from its own copy's gm (C = g Gm / wc). Every device whose gate sits on a node B repeats one long unit finger (b, 1.75/1.2 um NMOS and 4.2/0.8 um PMOS) at gm/ID 8, so copy ratios are finger counts. The B diode and feedback pairs, which only hold node B and cancel its conductance, are one or two units against copies of six to eighteen, and the node-A devices repeat a short unit (a) so that the node-A pole stays near 1 GHz. Each integrating capacitor is a bank between node B and the rails with 0.44 of its value returned to VINT, behind a small rppd resistor whose zero (0.2 ns) offsets the node-A pole. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch. integ2 is drawn and every whole-filter row is taken with its extracted netlist.
+Full scale is 90 uA peak of signal current at the summing node S, which itov turns into 0.5 V peak at OUT through 5.6 kOhm. The ladder is node-scaled: node B of integ1 works at the scale of the input current Is, integ2's at twice it and integ3's at 1.8 times, and each integrator's capacitor follows from its own copy's gm (C = g Gm / wc). Every device whose gate sits on a node B repeats one long unit finger (b, 1.75/1.2 um NMOS and 4.2/0.8 um PMOS) at gm/ID 8, so copy ratios are finger counts. The B diode and feedback pairs, which only hold node B and cancel its conductance, are one or two units against copies of six to eighteen, and the node-A devices repeat a short unit (a) so that the node-A pole stays near 0.8 GHz (0.76 GHz in integ1 at tt, from the model's block runs). Each integrating capacitor is a bank between node B and the rails with 0.44 of its value returned to VINT, behind a small rppd resistor whose zero (0.2 ns) offsets the node-A pole. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch. integ2 is drawn and every whole-filter row is taken with its extracted netlist.
 
 ## Results
 
 The table lists every row of signoff/hoyladder.toml. Each whole-filter figure is simulated with the extracted integ2 and every other block as its schematic (kit junction areas and estimated wire loads); signoff's own tables call these runs schematic. Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models, each trimmed as a die is. Stretch rows gate nothing. The model rows compare hoyladder/model.py, fitted from block runs at the same corner, with the transistors (doc/notes/model.md).
 
 <!-- results table, written by python3 -m hoyladder.tables from signoff's spec/values.csv -->
-From the whole `signoff run signoff/hoyladder.toml` of 2026-12-23 at commit 1db11c2, before the model bench was added.
+From the `.ci/run` of 2026-12-23 on a clean clone at commit 5ac4ab5 (8 cores, 1034 s, SIGNOFF PASS for hoyladder and integ2).
 
 | row | limit | unit | worst | at | least | greatest | status |
 |---|---|---|---|---|---|---|---|
@@ -53,14 +53,14 @@ From the whole `signoff run signoff/hoyladder.toml` of 2026-12-23 at commit 1db1
 | tia_pm | at least 45 | deg | 47.75 | ss_cold | 47.75 | 64.46 | met |
 | startup | at most 10 | us | 1.498 | ss_hot | 1.07 | 1.498 | met |
 | startup_mm | at most 10 | us | 1.358 | tt sample 5 | 1.2 | 1.358 | met |
-| model_fc_20m | at most 3 | % | | | | | not measured |
-| model_fc_5m | at most 3 | % | | | | | not measured |
+| model_fc_20m | at most 3 | % | 0.3235 | ss_cold | 0.00952 | 0.3235 | met |
+| model_fc_5m | at most 3 | % | 0.7787 | ss_hot | 0.08269 | 0.7787 | met |
 | tia_pm_mm | at least 45 | deg | 55.28 | tt sample 4 | 55.28 | 58.6 | met |
 <!-- end of results table -->
 
 The full run, every figure at every corner and the mismatch samples, is in `build/signoff/hoyladder/report.json` after `make test`. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
 
-Reported beside the rows, from the same whole run of 2026-12-23 at commit 1db11c2 (schematic with the extracted integ2):
+Reported beside the rows, from the benches' logs of the whole `signoff run` of 2026-12-23 at commit 1db11c2, whose circuit is that of the run above and whose row figures it repeats exactly (schematic with the extracted integ2):
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -139,17 +139,18 @@ The result tables of this README and of doc/datasheet.md are written by `python3
 
 ## CPU time
 
-Each ngspice run is single-threaded. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last, in the `.ci/run` of 2026-12-23 on 8 cores, so it slightly understates runs that write their deck late.
+Each ngspice run is single-threaded. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last, in the `.ci/run` of 2026-12-23 at commit 5ac4ab5 on 8 cores, so it slightly understates runs that write their deck late. The two planted faults of hoyladder took a further 84 s and integ2's DRC, LVS, extraction and integ2 bench about 1 minute. The whole `.ci/run` took 1034 s.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| ac | 12 | 8.8 |
-| func | 4 | 5.4 |
-| noise | 4 | 21.8 |
-| power | 1 | 0.1 |
-| psrr | 12 | 11.0 |
-| stab | 4 | 1.9 |
-| startup | 12 | 3.1 |
-| thd | 9 | 25.7 |
-| trim | 12 | 21.5 |
-| all | 70 | 99.3 |
+| ac | 12 | 8.4 |
+| func | 4 | 7.5 |
+| model | 4 | 7.8 |
+| noise | 4 | 16.1 |
+| power | 1 | 0.2 |
+| psrr | 12 | 12.3 |
+| stab | 12 | 3.8 |
+| startup | 12 | 6.4 |
+| thd | 9 | 16.3 |
+| trim | 12 | 23.1 |
+| all | 82 | 101.9 |

@@ -43,7 +43,7 @@ The ladder simulates a doubly terminated LC ladder (normalized 2.0236, 0.9941 an
 Every row below is a row of signoff/hoyladder.toml. The minimum, typical (tt: 3.3 V, 27 C, typical devices and passives) and maximum are taken over the four locked corners (tt; ss_hot: slow, 3.0 V, 85 C, slow passives; ff_cold: fast, 3.6 V, -40 C, fast passives; ss_cold: slow, 3.0 V, -40 C, fast passives), or over the mismatch samples at tt for a row with samples. Each figure is simulated with the extracted integ2 and every other block as its schematic (signoff's tables call these runs schematic), except the model rows, which compare the model with those transistors.
 
 <!-- characteristics table, written by python3 -m hoyladder.tables from signoff's spec/values.csv -->
-From the whole `signoff run signoff/hoyladder.toml` of 2026-12-23 at commit 1db11c2, before the model bench was added.
+From the `.ci/run` of 2026-12-23 on a clean clone at commit 5ac4ab5 (8 cores, 1034 s, SIGNOFF PASS for hoyladder and integ2).
 
 | row | parameter | min | typ | max | unit | limit | over |
 |---|---|---|---|---|---|---|---|
@@ -78,8 +78,8 @@ From the whole `signoff run signoff/hoyladder.toml` of 2026-12-23 at commit 1db1
 | tia_pm | phase margin of the output I-to-V amplifier's loop, broken in AC, with its real load | 47.75 | 57.21 | 64.46 | deg | at least 45 | tt, ss_hot, ff_cold, ss_cold |
 | startup | from EN rising, and from the end of a VDDA ramp with EN high, until bias current and OUT are within 1 % of full scale of their final values | 1.07 | 1.26 | 1.498 | us | at most 10 | tt, ss_hot, ff_cold, ss_cold |
 | startup_mm | start-up under mismatch | 1.2 |  | 1.358 | us | at most 10 | 8 samples at tt |
-| model_fc_20m | \|model fc - transistor fc\| / transistor fc, 20 MHz range, parameters from this corner's block runs | | | | % | at most 3 | not measured |
-| model_fc_5m | the same in the 5 MHz range | | | | % | at most 3 | not measured |
+| model_fc_20m | \|model fc - transistor fc\| / transistor fc, 20 MHz range, parameters from this corner's block runs | 0.00952 | 0.00952 | 0.3235 | % | at most 3 | tt, ss_hot, ff_cold, ss_cold |
+| model_fc_5m | the same in the 5 MHz range | 0.08269 | 0.3839 | 0.7787 | % | at most 3 | tt, ss_hot, ff_cold, ss_cold |
 | tia_pm_mm | the output amplifier's phase margin under mismatch; the same runs print T and the loss of integ1 and integ3 in each sample | 55.28 |  | 58.6 | deg | at least 45 | 8 samples at tt |
 <!-- end of characteristics table -->
 
@@ -127,10 +127,12 @@ Output noise and dynamic range, model beside the transistors' .noise, both trimm
 | tt | 5 MHz | 276.7 | 62.13 | 62.18 |
 | ss_hot | 20 MHz | 498.5 | 57.02 | 57.06 |
 | ss_hot | 5 MHz | 303.2 | 61.33 | 61.27 |
+| ff_cold | 20 MHz | 384.1 | 59.28 | 59.35 |
+| ff_cold | 5 MHz | 248.0 | 63.08 | 63.11 |
 | ss_cold | 20 MHz | 386.0 | 59.24 | 59.31 |
 | ss_cold | 5 MHz | 251.3 | 62.97 | 63.01 |
 
-The model figures come from the model bench (`signoff sim signoff/hoyladder.toml model --corner CORNER --samples 0 -j 1`, block runs of the schematic blocks with the extracted integ2) and leave out the rail's and the bias cell's noise on VINT. The transistors' figures are the dr rows of the whole run of 2026-12-23 at commit 1db11c2 (schematic with the extracted integ2).
+Both come from the run named at the head of the characteristics table: the model figures from its model bench (block runs of the schematic blocks with the extracted integ2), which leave out the rail's and the bias cell's noise on VINT, and the transistors' from its dr rows (schematic with the extracted integ2).
 
 The long tone spectra of the model at tt give -46 to -51 dBc for full-scale tones at 1 MHz and at 0.93 of the ripple edge, with the noise floor of the model's own spectrum. The transistors give -36.8 and -35.3 dBc at the edge (README), so the model misses about 10 dB of the distortion there. doc/tone.md records the runs and what the model lacks (nonlinear capacitances, itov's large-signal behaviour and offsets between blocks).
 
@@ -138,4 +140,4 @@ The long tone spectra of the model at tt give -46 to -51 dBc for full-scale tone
 
 ## Unmet and open items
 
-Every binding row of the specification is met in the run named above the characteristics table. The stretch rows, which gate nothing, are missed: the ripple is 1.255 dB at worst in the 20 MHz range (ss_hot) and 1.062 dB in the 5 MHz range (ff_cold) against 1.0 dB, and the supply rejection at 1 MHz is 38.4 dB (20 MHz range) and 35.8 dB (5 MHz range) at ss_hot against 40 dB. The model's long tone spectra show about 10 dB less distortion at the band edge than the transistors (doc/tone.md). signoff/pending lists what is not met or not built, and is empty in this release.
+Every binding row of the specification is met in the run named at the head of the characteristics table. The stretch rows, which gate nothing, are missed: the ripple is 1.255 dB at worst in the 20 MHz range (ss_hot) and 1.062 dB in the 5 MHz range (ff_cold) against 1.0 dB, and the supply rejection at 1 MHz is 38.4 dB (20 MHz range) and 35.8 dB (5 MHz range) at ss_hot against 40 dB. The model's long tone spectra show about 10 dB less distortion at the band edge than the transistors (doc/tone.md). signoff/pending lists what is not met or not built, and is empty at the commit of that run.

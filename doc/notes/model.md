@@ -26,7 +26,7 @@ Scratch runs of the block deck against the whole filter's responses of the whole
 | ff_cold | +0.28 % | +0.11 % |
 | ss_cold | +0.32 % | +0.08 % |
 
-The bench's own run at tt (`signoff sim signoff/hoyladder.toml model --corner tt --samples 0 -j 1`) printed 0.0095 % and 0.384 % and took 70 s. The model's passband gain lies within 0.015 dB of the transistors'. Its ripple differs by up to 0.14 dB (ss_cold, 20 MHz range: 1.163 dB against 1.025 dB, model higher) and its attenuation at three times the cutoff by up to 1.7 dB (ss_hot, model higher): both depend on what happens between the cutoff and 200 MHz, where the single-pole and single-delay terms are coarsest. The 5 MHz range is a little further off because its bank reaches three more copies through the top-plate switch, whose resistance the single series time constant only approximates.
+The bench's own run at tt (`signoff sim signoff/hoyladder.toml model --corner tt --samples 0 -j 1`) printed 0.0095 % and 0.384 % and took 70 s before the noise runs were added. The `.ci/run` of 2026-12-23 at commit 5ac4ab5 gave the figures of this table at all four corners (model_fc_20m 0.0095 to 0.32 %, model_fc_5m 0.083 to 0.78 %), with the bench at 7.8 CPU minutes over the four corners. The model's passband gain lies within 0.015 dB of the transistors'. Its ripple differs by up to 0.14 dB (ss_cold, 20 MHz range: 1.163 dB against 1.025 dB, model higher) and its attenuation at three times the cutoff by up to 1.7 dB (ss_hot, model higher): both depend on what happens between the cutoff and 200 MHz, where the single-pole and single-delay terms are coarsest. The 5 MHz range is a little further off because its bank reaches three more copies through the top-plate switch, whose resistance the single series time constant only approximates.
 
 ## Noise
 
