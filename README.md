@@ -108,6 +108,10 @@ The passband gain is 0 dB (func: -0.49 dB at tt, trimmed) and OUT sits at VN wit
 
 The currents come from an operating point of the whole filter at tt, code 16 (doc/notes/noise.md). Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
 
+## Model
+
+hoyladder/model.py builds the filter's response from the parameters of each block, and the model bench fits them from block runs (benches/model_blocks.inc) at the corner and trim code of the whole-filter run beside it. Each integrator is a node A with its pole and feedthrough, a node B with its conductance and integrating capacitance behind the bank's series resistance, and output copies with their own delays. vtoi and itov's closed loop close the chain. The model's cutoff lies within 0.78 % of the transistors' at the four corners in both ranges, and its dynamic range within 0.1 dB of the transistors' .noise (doc/notes/model.md). hoyladder/tone.py runs the same ladder in the time domain with each block's static transfer from a DC sweep; it gives about 10 dB less distortion at the band edge than the transistors (doc/tone.md). doc/datasheet.md is the reference manual for users of the IP.
+
 ## Layout
 
 integ2 is drawn by layout/integ2.py (gdstk, with the kit's PCells made by the klayout module); `make gds` writes build/gds/integ2.gds, and no GDS is committed. The cell is 261.3 by 448.9 um, 117,308 um2. signoff/integ2.toml passes DRC, LVS and the extracted block's integ2_fu row at the four corners (doc/layout.md).
@@ -134,6 +138,7 @@ Two commands do all the set-up on a fresh machine (the Python packages in requir
 | `make gmid` | regenerates the gm/ID tables in gmid/ |
 | `make crossings` | runs the crossing corners of benches/crossings.toml (doc/crossings.md) |
 | `make model-mismatch` | runs the model's block runs in 8 mismatch samples (doc/notes/model.md) |
+| `make tone` | runs full-scale tones through the ladder model in the time domain and writes build/tone_spectrum.png (doc/tone.md); `make tone-plot` refreshes doc/tone_spectrum.png |
 
 The result tables of this README and of doc/datasheet.md are written by `python3 -m hoyladder.tables --run NAME` from build/signoff/hoyladder/spec/values.csv of a whole run.
 
