@@ -64,7 +64,7 @@ The model's split in uV rms at OUT, from the same runs:
 
 The model agrees within 0.07 dB. In the 20 MHz range it lies 0.5 to 0.7 % above the transistors although it leaves VINT out. Its ripple there is higher (1.221 against 1.117 dB at tt, 1.335 against 1.255 dB at ss_hot), so its transfer near the band edge, where much of the white noise lies, is probably slightly too large, which would outweigh the missing VINT noise. In the 5 MHz range, where the ripple agrees within 0.03 dB, the model lies 0.6 % above at tt and 0.8 % below at ss_hot. Differences of this size lie within what the missing VINT noise (up to 1.8 % of the rms) and the model's single-pole terms above the cutoff can give, and these runs do not separate the two. The b1 line at ss_hot (325.5 uV) compares with the transistors' vtoi and integ1 lines (253 and 199 uV, 322 uV in power), which it holds less integ1's copy into A2 and with integ2's copy into B1. The other lines mix parts of two blocks of the transistors' split and cannot be compared alone.
 
-The noise runs take 8 to 9 s in each range. The bench took 85 to 98 s at tt over three runs, against 70 s without them, and 93 s at ss_hot.
+The noise deck's operating point prints about 128 warnings that the voltage across the bank's series resistor XRZ in integ1 and integ3 is greater than its vmax, which the AC deck does not print. The two decks' operating points agree within 1 nV, so the warnings were not followed further. The noise runs take 8 to 9 s in each range. The bench took 85 to 98 s at tt over three runs, against 70 s without them, and 93 s at ss_hot.
 
 ## The fault that moves the model
 
