@@ -63,7 +63,8 @@ MODEL_CORNER ?= tt
 model-mismatch: gds
 	@mkdir -p build/model_mismatch
 	signoff sim benches/model_mismatch.toml spread --corner $(MODEL_CORNER) --samples 8 -j $(CROSSING_JOBS) \
-	  --out build/model_mismatch/$(MODEL_CORNER) | tee build/model_mismatch/$(MODEL_CORNER).log
+	  --out build/model_mismatch/$(MODEL_CORNER) > build/model_mismatch/$(MODEL_CORNER).log 2>&1; status=$$?; \
+	cat build/model_mismatch/$(MODEL_CORNER).log; exit $$status
 
 # outside CI: full-scale tones through the ladder model at one corner, with the static transfers from DC sweeps;
 # tone-plot refreshes the committed spectrum

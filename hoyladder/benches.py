@@ -481,6 +481,10 @@ COPY_PROBES = {
 MODEL_VECTORS = ("v(a1)", "v(b1)", "v(a2)", "v(b2)", "v(a3)", "v(b3)", "v(out)", "i(vpv)",
                  "i(vp12)", "i(vp21)", "i(vp23)", "i(vp32)", "i(vp3s)")
 MODEL_SWEEP = "ac dec 20 10k 200Meg"
+# the deck's holds, used by the tone model's dc sweeps, released: VINT, every node A and B and integ2's servo free
+RELEASED = 1e15
+MODEL_HOLDS = {"rhold": RELEASED, "vhold": 0, "rha": RELEASED, "rhb": RELEASED, "kservo": 1,
+               **{f"v{node}{number}": 0 for node in "ab" for number in (1, 2, 3)}}
 
 
 def fingers(netlist, cell, instance):
@@ -498,7 +502,7 @@ def fingers(netlist, cell, instance):
 def block_ladder(bench, band, code):
     """The ladder model of this corner, band and code, fitted from the block runs."""
     spec = RANGES[band]
-    sets = [{"rng": spec["rng"], "code": code, **{key: int(key == run) for key in MODEL_SELECTORS}}
+    sets = [{"rng": spec["rng"], "code": code, **MODEL_HOLDS, **{key: int(key == run) for key in MODEL_SELECTORS}}
             for run in MODEL_SELECTORS]
     plots = bench.series(sets, MODEL_SWEEP, node=" ".join(MODEL_VECTORS), fixture_path=MODEL_FIXTURE, sources="")
     runs = dict(zip(MODEL_SELECTORS, plots))
@@ -542,7 +546,7 @@ def block_noise(bench, band, code):
         # each noise analysis adds a spectrum plot and an integrated one, so the spectra are noise1, noise3 and so on
         body += [f"noise {node} {source} dec 20 1k {1.4 * spec['stop']:g}", f"setplot noise{2 * index + 1}",
                  "write RAW onoise_spectrum inoise_spectrum"]
-    params = {"rng": spec["rng"], "code": code, **{key: 0 for key in MODEL_SELECTORS}}
+    params = {"rng": spec["rng"], "code": code, **MODEL_HOLDS, **{key: 0 for key in MODEL_SELECTORS}}
     plots = bench.simulate("\n".join(body), params, fixture_path=NOISE_FIXTURE, sources="")
     spectra = [plot for plot in plots if plot.name == "Noise Spectral Density Curves"]
     if len(spectra) != len(NOISE_RUNS):

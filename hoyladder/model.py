@@ -254,9 +254,9 @@ def _window(freq, window):
     return inside
 
 
-def _capacitance(freq, y, inside):
-    """The capacitance of y = g + s c over the fit window, as the median of Im(y) / w."""
-    return float(np.median(y[inside].imag / (2 * np.pi * freq[inside])))
+def _per_omega(freq, values, inside):
+    """c of values = g + s c over the fit window, as the median of Im(values) / w."""
+    return float(np.median(values[inside].imag / (2 * np.pi * freq[inside])))
 
 
 def identify(freq, first, second):
@@ -306,13 +306,13 @@ def fit_integrator(name, freq, first, second, copy_currents, own_ratio, window):
         gain = -_finite(f"{name} copy {copy}", current) / v_b
         copies[copy] = float(gain[0].real)
         # g / g(s) - 1 = s tau
-        delays[copy] = float(np.median((copies[copy] / gain[inside] - 1).imag / (2 * np.pi * freq[inside])))
+        delays[copy] = _per_omega(freq, copies[copy] / gain - 1, inside)
     if not copies:
         raise ModelError(f"{name}: no output copy")
     g_own = own_ratio * next(iter(copies.values()))
     values = dict(gm=float(gm[0].real), gm_ab=float(gm_ab[0].real), g_a=float(y_a[0].real),
-                  c_a=_capacitance(freq, y_a, inside), g_d=g_b - g_own, c_b=c_b, tau_b=tau_b,
-                  c_ab=-_capacitance(freq, gm_ab, inside), c_fb=-_capacitance(freq, gm, inside))
+                  c_a=_per_omega(freq, y_a, inside), g_d=g_b - g_own, c_b=c_b, tau_b=tau_b,
+                  c_ab=-_per_omega(freq, gm_ab, inside), c_fb=-_per_omega(freq, gm, inside))
     for key, value in values.items():
         if not math.isfinite(value):
             raise ModelError(f"{name}: {key} is {value}")
@@ -329,9 +329,7 @@ def fit_vtoi(freq, current, window):
     inside = _window(freq, window)
     gv = float(current[0].real)
     # gv / Gv(s) - 1 = s tau_v
-    ratio = gv / current[inside] - 1
-    tau_v = float(np.median(ratio.imag / (2 * np.pi * freq[inside])))
-    return Vtoi(gv, tau_v)
+    return Vtoi(gv, _per_omega(freq, gv / current - 1, inside))
 
 
 def fit_itov(freq, voltage, window):
@@ -342,7 +340,7 @@ def fit_itov(freq, voltage, window):
     z = float(voltage[0].real)
     w = 2 * np.pi * freq[inside]
     # z / Z(s) - 1 = a1 s + a2 s^2: a1 from the imaginary part, a2 from the real part, each relative to its size
-    rhs = z / voltage[inside] - 1
-    a1 = float(np.median(rhs.imag / w))
-    a2 = float(np.median(-rhs.real / w ** 2))
+    rhs = z / voltage - 1
+    a1 = _per_omega(freq, rhs, inside)
+    a2 = float(np.median(-rhs[inside].real / w ** 2))
     return Itov(z, a1, a2)

@@ -13,7 +13,6 @@ import numpy as np
 
 from . import benches, measure, model, rawfile, spice, tone, trim
 
-DC_FIXTURE = benches.ROOT / "benches" / "model_dc.inc"
 
 # each sweep reaches well past the full-scale peaks of its block (the copies' comments in cells/integ*.spice)
 SWEEPS = {
@@ -28,7 +27,7 @@ VECTORS = {
     "ix": ("v(b2)", "i(vpa2)", "i(vp21)", "i(vp23)"),
     "ia3": ("v(b3)", "i(vp32)", "i(vp3s)"),
 }
-RELEASED = 1e15   # a hold resistor with its node left free
+RELEASED = benches.RELEASED
 HELD = 1e-3
 
 SAMPLES = 2 ** 16
@@ -58,11 +57,10 @@ def dc_curves(bench, conditions=None):
 
     Returns the curves of the node-B model and of the cell model, which share vtoi's and the copies'.
     """
-    released = {"rhold": RELEASED, "vhold": 0, "rha": RELEASED, "rhb": RELEASED, "kservo": 1,
-                **{f"v{node}{number}": 0 for node in "ab" for number in (1, 2, 3)}}
+    released = {**benches.MODEL_HOLDS, **{key: 0 for key in benches.MODEL_SELECTORS}}
     nodes = [f"v({node}{number})" for node in "ab" for number in (1, 2, 3)]
     plots = bench.simulate(f"op\nwrite RAW v(vint) {' '.join(nodes)}", released, conditions,
-                           fixture_path=DC_FIXTURE, sources="")
+                           fixture_path=benches.MODEL_FIXTURE, sources="")
     operating = rawfile.find(plots, "Operating Point")
     vint = float(np.real(operating["v(vint)"][0]))
     held = dict(released, rhold=HELD, vhold=vint)
@@ -86,7 +84,7 @@ def dc_curves(bench, conditions=None):
         low, high, step = (level + HELD_A_SPAN[0], level + HELD_A_SPAN[1], HELD_A_SPAN[2])
         body += [f"dc vhb{number} {low:.6f} {high:.6f} {step:g}", f"write RAW v(b{number}) i(vha{number}) i(vhb{number})"]
         sweeps.append((f"held A vhb{number}", low, high, step))
-    plots = [plot for plot in bench.simulate("\n".join(body), held, conditions, fixture_path=DC_FIXTURE, sources="")
+    plots = [plot for plot in bench.simulate("\n".join(body), held, conditions, fixture_path=benches.MODEL_FIXTURE, sources="")
              if plot.name.lower().startswith("dc transfer")]
     if len(plots) != len(sweeps):
         raise rawfile.RawFileError(f"expected {len(sweeps)} DC sweeps, found {len(plots)}")

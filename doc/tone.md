@@ -4,7 +4,7 @@ A full-scale tone through the whole filter needs a long record for a spectrum wi
 
 ## Static transfers
 
-benches/model_dc.inc holds the blocks of benches/model_blocks.inc in the same loads. VINT is held by a voltage source at the level of an operating point of the same deck without it (1.6705 V at tt), because a swept current into one block alone would otherwise move VINT and every copy with it. The sweeps run in one deck:
+The DC sweeps run on the deck of the small-signal block runs, benches/model_blocks.inc, whose holds stay released (1e15 Ohm) in those runs. In the sweeps VINT is held by a voltage source at the level of an operating point of the same deck without it (1.6705 V at tt), because a swept current into one block alone would otherwise move VINT and every copy with it. The sweeps run in one deck:
 
 | sweep | source | range | step | curves |
 |---|---|---|---|---|
