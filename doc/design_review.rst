@@ -135,8 +135,10 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
      - Serious
      - A small rppd in series with each bank puts a zero against the node-A lag, and the pairs that set T
        have longer gates.
-     - ``stab`` prints T of every schematic integrator, in the mismatch samples of ``tia_pm_mm`` too. Rows
-       ``ripple_20m``, ``ripple_20m_mm``, ``fc_5m_mm``.
+     - ``stab`` prints T of every schematic integrator, in the mismatch samples of ``tia_pm_mm`` too. The
+       ``model`` bench prints each integrator's node A (G_A and C_A, whose ratio is the pole) and T at every
+       corner, the drawn integ2 included, and ``make model-mismatch`` their spread. Rows ``ripple_20m``,
+       ``ripple_20m_mm``, ``fc_5m_mm``.
    * - D6
      - OUT's quiescent level spreads with a sigma of 71 to 86 mV over the mismatch samples, so a 3-sigma die
        clips the bottom of its full-scale swing.

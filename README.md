@@ -60,7 +60,7 @@ From the `.ci/run` of 2026-12-23 on a clean clone at commit 5ac4ab5 (8 cores, 10
 
 The full run, every figure at every corner and the mismatch samples, is in `build/signoff/hoyladder/report.json` after `make test`. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
 
-Reported beside the rows, from the benches' logs of the whole `signoff run` of 2026-12-23 at commit 1db11c2, whose circuit is that of the run above and whose row figures it repeats exactly (schematic with the extracted integ2):
+Reported beside the rows, from the benches' logs of the same `.ci/run` at 5ac4ab5 (schematic with the extracted integ2):
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
@@ -89,7 +89,7 @@ The full-scale tones are those of the noise bench, which voids its dynamic range
 | RANGE | input | DVDD logic | 0 selects 20 MHz, 1 selects 5 MHz |
 | TRIM[4:0] | input | DVDD logic | cutoff trim, 16 is the nominal code, a higher code gives a lower cutoff |
 
-The passband gain is 0 dB (func: -0.49 dB at tt, trimmed) and OUT sits at VN with no signal (0.824 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.1 to 2.5 uA over the corners (startup bench).
+The passband gain is 0 dB nominal (-0.49 dB at tt in func, at code 16) and OUT sits at VN with no signal (0.824 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.1 to 2.5 uA over the corners (startup bench). These figures come from the `.ci/run` at 5ac4ab5, schematic with the extracted integ2.
 
 ## Blocks
 
@@ -110,7 +110,7 @@ The currents come from an operating point of the whole filter at tt, code 16 (do
 
 ## Model
 
-hoyladder/model.py builds the filter's response from the parameters of each block, and the model bench fits them from block runs (benches/model_blocks.inc) at the corner and trim code of the whole-filter run beside it. Each integrator is a node A with its pole and feedthrough, a node B with its conductance and integrating capacitance behind the bank's series resistance, and output copies with their own delays. vtoi and itov's closed loop close the chain. The model's cutoff lies within 0.78 % of the transistors' at the four corners in both ranges, and its dynamic range within 0.1 dB of the transistors' .noise (doc/notes/model.md). hoyladder/tone.py runs the same ladder in the time domain with each block's static transfer from a DC sweep; it gives about 10 dB less distortion at the band edge than the transistors (doc/tone.md). doc/datasheet.md is the reference manual for users of the IP.
+hoyladder/model.py builds the filter's response from the parameters of each block, and the model bench fits them from block runs (benches/model_blocks.inc) at the corner and trim code of the whole-filter run beside it. Each integrator is a node A with its pole and feedthrough, a node B with its conductance and integrating capacitance behind the bank's series resistance, and output copies with their own delays. vtoi and itov's closed loop close the chain. In the `.ci/run` at 5ac4ab5 the model's cutoff lies within 0.78 % of the transistors' (schematic with the extracted integ2) at the four corners in both ranges, and its dynamic range within 0.1 dB of their .noise (doc/notes/model.md). hoyladder/tone.py runs the same ladder in the time domain with each block's static transfer from a DC sweep; in `make tone` at tt it gives about 10 dB less distortion at the band edge than the transistors (doc/tone.md, model). doc/datasheet.md is the reference manual for users of the IP.
 
 ## Layout
 

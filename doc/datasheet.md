@@ -1,6 +1,6 @@
 # hoyladder datasheet
 
-hoyladder is a third-order 1 dB Chebyshev lowpass for the anti-alias path in front of a microcontroller's ADC on IHP SG13G2. It takes a differential voltage, turns it into current, filters it in a current-mode ladder of three complementary self-biased integrators and returns a single-ended voltage into the ADC's sampling capacitor. A pin selects a cutoff of 20 MHz or 5 MHz, and a 5-bit code trims the cutoff at test. It runs from a 3.0 to 3.6 V analog rail from -40 to 85 C and draws 3.94 mW at 3.3 V and 27 C.
+hoyladder is a third-order 1 dB Chebyshev lowpass for the anti-alias path in front of a microcontroller's ADC on IHP SG13G2. It takes a differential voltage, turns it into current, filters it in a current-mode ladder of three complementary self-biased integrators and returns a single-ended voltage into the ADC's sampling capacitor. A pin selects a cutoff of 20 MHz or 5 MHz, and a 5-bit code trims the cutoff at test. It runs from a 3.0 to 3.6 V analog rail from -40 to 85 C and draws 3.94 mW at 3.3 V and 27 C. Every figure in this datasheet comes from the run named at the head of the characteristics table, with integ2 extracted and every other block as its schematic, unless its text names another run or the model.
 
 ```
           +------+   Is    +--------+  x1   +--------+  x2   +--------+  x3   +------+
