@@ -19,7 +19,7 @@ let worst = 0
 foreach cm 1.2 1.6
   alterparam vcm = $cm
   reset
-  tran 2n 8u 0 2n
+  tran 5n 8u 0 5n
   let window = time ge 6u
   let vmax = vecmax(v(out)*window)
   let vmin = vecmin(v(out) + 10*(1 - window))

@@ -35,9 +35,11 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
    * - R3
      - A five-step search can stop a whole unit off the target.
      - Serious
-     - A sixth run keeps the nearer of the final code and the next code up.
-     - ``trim`` prints the code and the cutoff at its neighbours. ``tests/test_trim.py`` has a table where
-       truncating and rounding pick different codes.
+     - The cutoff at code 16 and the bank's known unit (0.0225 of the code-16 total) predict the code, and the
+       nearer of that code and its neighbour on the fraction's side is kept, stepping on while the two do not
+       straddle the target.
+     - ``trim`` prints the code and the cutoff at its neighbours. ``tests/test_trim.py`` has a table of uneven
+       steps where truncating and rounding pick different codes and the prediction is off by more than a unit.
    * - R4
      - Ripple moves about 0.18 dB for each 1 % of the cancellation gain T, and mismatch moves T.
      - Serious

@@ -19,8 +19,10 @@ SEARCH = {"temp": 27, "vdd": 3.3, "dvdd": 1.2}
 FULL_SCALE_RMS = 0.5 / math.sqrt(2)
 
 # the ladder rings down in well under a microsecond in either range; a 100-point period gave the same THD
-# within 0.01 dB as 200 points and twice the settling (tt, schematic)
+# within 0.01 dB as 200 points and twice the settling, and a 1 MHz tone within 0.001 dB at 5 ns steps as at
+# 2 ns (tt, schematic)
 SETTLE = {"20m": 1e-6, "5m": 2e-6}
+MAX_STEP = 5e-9
 
 # a full-scale 1 MHz tone counts as clipped beyond these
 FULL_SCALE_COMPRESSION_DB = 0.5
@@ -117,18 +119,15 @@ class Bench:
             raise rawfile.RawFileError(f"expected {len(frequencies)} AC plots, found {len(plots)}")
         return [complex(plot[node][0]) for plot in plots]
 
+    def trim_search(self, band, known=None):
+        """Trim code at 27 C and 3.3 V: the code-16 cutoff predicts it, and it is checked against its neighbour."""
+        result = trim.search(lambda codes: self.cutoffs(band, codes, SEARCH), RANGES[band]["target"], known=known)
+        steps = " ".join(f"{code}:{value / 1e6:.4g}" for code, value in result.trials)
+        print(f"search {band} code {result.code} after {result.calls} cutoffs (code and MHz {steps})")
+        return result
+
     def find_code(self, band):
-        """Trim code at 27 C and 3.3 V, from the magnitude at the target frequency."""
-        spec = RANGES[band]
-
-        def error(code):
-            reference, at_target = self.points({"rng": spec["rng"], "code": code, "acin": 1}, [10e3, spec["target"]], SEARCH)
-            return 20 * math.log10(abs(at_target)) - (20 * math.log10(abs(reference)) - 3.0)
-
-        result = trim.search(error)
-        steps = " ".join(f"{code}:{value:+.3f}" for code, value in result.trials)
-        print(f"search {band} code {result.code} after {result.calls} runs (code and dB over target {steps})")
-        return result.code
+        return self.trim_search(band).code
 
     def series(self, sets, analysis, conditions=None, node="v(out)", **deck):
         """One small-signal analysis for each parameter set, all in one deck so that the netlist is read once."""
@@ -154,13 +153,31 @@ class Bench:
         """Cutoff at each code."""
         spec = RANGES[band]
         codes = list(codes)
-        plots = self.series([{"rng": spec["rng"], "code": code, "acin": 1} for code in codes],
-                            f"ac dec 40 {spec['target'] / 20:g} {spec['target'] * 4:g}", conditions)
-        found = {}
-        for code, plot in zip(codes, plots):
-            freq = np.real(plot["frequency"])
-            found[code] = measure.cutoff(freq, plot["v(out)"], ref_freq=freq[0])
-        return found
+        plots = self.series([{"rng": spec["rng"], "code": code, "acin": 1} for code in codes], cutoff_sweep(band), conditions)
+        return {code: plot_cutoff(plot) for code, plot in zip(codes, plots)}
+
+    def held_cutoffs(self, band, code, conditions):
+        """Cutoff at one code under each supply and temperature in turn, in one deck."""
+        body = ["set appendwrite"]
+        for each in conditions:
+            # option temp after the reset, which would restore the header's .temp
+            body += [f"alterparam vdd={each['vdd']}", f"alterparam dvdd={each['dvdd']}", "reset",
+                     f"option temp={each['temp']}", cutoff_sweep(band), "write RAW v(out)"]
+        plots = [plot for plot in self.simulate("\n".join(body), {"rng": RANGES[band]["rng"], "code": code, "acin": 1},
+                                                conditions[0]) if plot.name == "AC Analysis"]
+        if len(plots) != len(conditions):
+            raise rawfile.RawFileError(f"expected {len(conditions)} AC plots, found {len(plots)}")
+        return [plot_cutoff(plot) for plot in plots]
+
+
+def cutoff_sweep(band):
+    target = RANGES[band]["target"]
+    return f"ac dec 40 {target / 20:g} {target * 4:g}"
+
+
+def plot_cutoff(plot):
+    freq = np.real(plot["frequency"])
+    return measure.cutoff(freq, plot["v(out)"], ref_freq=freq[0])
 
 
 UPPER_LEVELS = ["integ1", "integ2", "integ3", "itov", "hoyladder"]
@@ -209,25 +226,23 @@ def ac_bench(bench):
 
 
 def trim_bench(bench):
+    held = [{"temp": temp, "vdd": vdd, "dvdd": 1.08 if vdd < 3.3 else 1.32} for temp in (-40, 85) for vdd in (3.0, 3.6)]
     for band, spec in RANGES.items():
         target = spec["target"]
-        code = bench.find_code(band)
-
-        neighbours = [c for c in (code - 1, code, code + 1) if 0 <= c <= 31]
-        search = bench.cutoffs(band, [16, 0, 31] + [c for c in neighbours if c not in (16, 0, 31)], SEARCH)
-        fc_mid, fc_low, fc_high = search[16], search[0], search[31]
-        for neighbour in neighbours:
-            print(f"{band} at 27 C and 3.3 V code {neighbour} cutoff {search[neighbour] / 1e6:.4g} MHz")
+        ends = bench.cutoffs(band, [16, 0, 31], SEARCH)
+        result = bench.trim_search(band, known=ends)
+        code = result.code
+        fc_mid, fc_low, fc_high = ends[16], ends[0], ends[31]
+        for neighbour, cutoff in sorted(result.trials):
+            print(f"{band} at 27 C and 3.3 V code {neighbour} cutoff {cutoff / 1e6:.4g} MHz")
         print(f"{band} fixed capacitance share {100 * fc_mid / fc_low:.1f} % of the code-16 total (from fc16 over fc0)")
 
         errors = []
-        for temp in (-40, 85):
-            for vdd in (3.0, 3.6):
-                conditions = {"temp": temp, "vdd": vdd, "dvdd": 1.08 if vdd < 3.3 else 1.32}
-                fc = bench.cutoffs(band, [code], conditions)[code]
-                error = 100 * abs(fc - target) / target
-                print(f"{band} held code {code} at {temp} C and {vdd} V cutoff {fc / 1e6:.4g} MHz error {error:.2f} %")
-                errors.append(error)
+        for conditions, fc in zip(held, bench.held_cutoffs(band, code, held)):
+            error = 100 * abs(fc - target) / target
+            print(f"{band} held code {code} at {conditions['temp']} C and {conditions['vdd']} V cutoff {fc / 1e6:.4g} MHz "
+                  f"error {error:.2f} %")
+            errors.append(error)
         at_corner = bench.cutoffs(band, [code] + ([16] if code != 16 else []))
         errors.append(100 * abs(at_corner[code] - target) / target)
         print(f"{band} held code {code} at the corner cutoff {at_corner[code] / 1e6:.4g} MHz")
@@ -270,7 +285,7 @@ def tone(bench, band, code, amplitude, frequency, periods, vcm=1.4, probes=()):
     spec = RANGES[band]
     settle = SETTLE[band]
     stop = settle + periods / frequency
-    step = min(2e-9, 1 / frequency / 100)
+    step = min(MAX_STEP, 1 / frequency / 100)
     saved = " ".join(("v(out)",) + tuple(probes))
     body = f"save {saved}\ntran {step:g} {stop:g} 0 {step:g}\nwrite RAW {saved}"
     if probes:

@@ -72,6 +72,16 @@ def worst(row, found):
     return max(found, key=lambda item: abs(item[1]))
 
 
+def margin(row, value):
+    """Distance from the worst value to its nearer limit, negative when the limit is missed; None without one."""
+    sides = []
+    if "max" in row:
+        sides.append(row["max"] - value)
+    if "min" in row:
+        sides.append(value - row["min"])
+    return min(sides) if sides else None
+
+
 def status(row, value):
     if "min" not in row and "max" not in row:
         return "reported"
@@ -86,16 +96,18 @@ def number(value):
 
 
 def results_table(values):
-    lines = ["| row | limit | unit | worst | at | least | greatest | status |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| row | limit | unit | worst | margin | at | least | greatest | status |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for row in rows():
         found = values.get(row["name"])
         if not found:
-            lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | | | | | not measured |")
+            lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | | | | | | not measured |")
             continue
         where, value = worst(row, found)
         numbers = [v for _, v in found]
-        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {number(value)} | {where} | "
+        room = margin(row, value)
+        lines.append(f"| {row['name']} | {limit_text(row)} | {row.get('unit', '')} | {number(value)} | "
+                     f"{'' if room is None else number(room)} | {where} | "
                      f"{number(min(numbers))} | {number(max(numbers))} | {status(row, value)} |")
     return lines
 

@@ -105,7 +105,7 @@ The bias cell and the filter settle within 1.5 us of EN rising, or of the end of
 
 ### Trim at test
 
-The untrimmed cutoff at code 16 lies within about 20 % of the target over process (trim.untrimmed rows). At test, at 27 C and 3.3 V, search the code from the MSB down by the gain at the target cutoff (20 MHz or 5 MHz) against the passband gain minus 3 dB, then keep the nearer of the final code and the next code up. The benches trim each die in exactly this way, and the cutoff then stays within 2.3 % over temperature and supply at the locked corners (fc rows) and within 3.5 % over the mismatch samples. The code range corrects at least 33 % either way in the 20 MHz range and 35 % in the 5 MHz range (span rows).
+The untrimmed cutoff at code 16 lies within about 20 % of the target over process (trim.untrimmed rows). At test, at 27 C and 3.3 V, measure the -3 dB cutoff fc16 at code 16 against the passband gain. Each code adds 2.25 % of the code-16 capacitance, so the code 16 + (fc16 / ftarget - 1) / 0.0225 brings the cutoff to the target (20 MHz or 5 MHz). Measure the cutoff at that code rounded and at its neighbour on the side of the fraction, and keep the one nearer the target. Where the two cutoffs do not straddle the target, step on by one code toward it until they do. The benches trim each die in exactly this way, and the cutoff then stays within 2.3 % over temperature and supply at the locked corners (fc rows) and within 3.5 % over the mismatch samples. The code range corrects at least 33 % either way in the 20 MHz range and 35 % in the 5 MHz range (span rows).
 
 ### What is not characterised
 

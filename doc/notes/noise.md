@@ -2,7 +2,7 @@
 
 ## Method
 
-The noise bench writes the whole output spectrum of a .noise run with every device's parts (for a PSP device its drain, gate, flicker, bulk and resistance noise, the flicker part twice) and integrates each part from 1 kHz to 1 MHz and from 1 MHz to three times the cutoff. The powers of the parts add up to the total output noise within 0.1 % in every run so far, and the bench refuses the split beyond 1 %. ngspice's own integrated figure for a device (its total) does not add up in this kit: the output copy of integ3 alone was listed at 9 mV against a total of 1.66 mV, so those totals are used only to check that no switch or resistor gives a negative or undefined contribution. Flicker is the devices' flicker part, and white is every other part.
+The noise bench writes the whole output spectrum of a .noise run with every device's parts (for a PSP device its drain, gate, flicker, bulk and resistance noise, the flicker part twice) and integrates each part from 1 kHz to 1 MHz and from 1 MHz to three times the cutoff. The powers of the parts add up to the total output noise within 0.1 % in every run so far, and the bench refuses the split beyond 1 %. ngspice lists each device's total (the name that ends in its model, such as .nsg13_hv_nmos) and then its parts under suffixes (_flicker, twice, _idid, _igig and more), so a sum over every line counts each device twice or more. With the parts left out, the device totals of the output spectrum do add up: their powers give the output density within 0.6 % at 10 kHz, 1 MHz and 10 MHz in both ranges (`signoff sim signoff/hoyladder.toml noise --corner tt` of 2026-12-24, schematic with the extracted integ2). The integrated listing that the bench prints with the second noise plot is another matter, because its device lines do not add up even with the parts left out (integ3's output copy PMOS alone is listed at 7.2 mV against 0.46 mV in all in the same run). The bench therefore integrates the parts' spectra itself, and reads the integrated listing only to check that no switch or resistor gives a negative or undefined contribution. Flicker is the devices' flicker part, and white is every other part.
 
 Block currents come from an operating point of the whole filter at tt, code 16: the sum of the drain currents of the devices whose source or drain is on VDDA, or on VINT inside the integrators. The integrators' share is counted in the integrators, and the rail line holds the rail's own current. The lines add up to the VDDA current.
 
