@@ -28,10 +28,15 @@ The output noise adds, in power, each block's noise density from its own .noise 
 current at each node B for the integrators (vtoi is seen in integ1's), a voltage at OUT for itov.
 """
 
+import copy
 import dataclasses
 import math
+import re
+import sys
 
 import numpy as np
+
+from . import measure
 
 # the ladder's normalised element values and the cutoff of its 1 dB ripple edge
 G_VALUES = (2.0236, 0.9941, 2.0236)
@@ -344,3 +349,204 @@ def fit_itov(freq, voltage, window):
     a1 = _per_omega(freq, rhs, inside)
     a2 = float(np.median(-rhs[inside].real / w ** 2))
     return Itov(z, a1, a2)
+
+
+# ripple budget: each term of the fitted ladder set to its ideal value in turn
+
+def _each(ladder):
+    return (ladder.integ1, ladder.integ2, ladder.integ3)
+
+
+def _unit_t(integ):
+    integ.g_d = integ.gm * integ.gm_ab / integ.g_a
+
+
+def _no_node_a_pole(integ):
+    integ.c_a = 0.0
+
+
+def _no_feedthrough(integ):
+    integ.c_ab = 0.0
+    integ.c_fb = 0.0
+
+
+def _no_delays(integ):
+    integ.delays = {name: 0.0 for name in integ.delays}
+
+
+def _no_zero(integ):
+    integ.tau_b = 0.0
+
+
+def _ideal_vtoi(ladder):
+    ladder.vtoi.tau_v = 0.0
+
+
+def _ideal_itov(ladder):
+    ladder.itov.a1 = 0.0
+    ladder.itov.a2 = 0.0
+
+
+def _integrators(change, numbers=(1, 2, 3)):
+    def apply(ladder):
+        for number in numbers:
+            change(_each(ladder)[number - 1])
+    return apply
+
+
+IDEAL_TERMS = {
+    "T": _integrators(_unit_t),
+    "node-A pole": _integrators(_no_node_a_pole),
+    "node-A pole, integ2": _integrators(_no_node_a_pole, (2,)),
+    "node-A pole, integ3": _integrators(_no_node_a_pole, (3,)),
+    "feedthrough": _integrators(_no_feedthrough),
+    "copy delays": _integrators(_no_delays),
+    "bank zero": _integrators(_no_zero),
+    "vtoi pole": _ideal_vtoi,
+    "itov loop": _ideal_itov,
+}
+ALL_IDEAL = ("T", "node-A pole", "feedthrough", "copy delays", "bank zero", "vtoi pole", "itov loop")
+
+
+def idealised(ladder, terms):
+    """A copy of the ladder with each named term at its ideal value: T of one, no node-A pole and so on."""
+    result = copy.deepcopy(ladder)
+    for term in terms:
+        if term not in IDEAL_TERMS:
+            raise ModelError(f"no term {term!r}, the terms are {', '.join(IDEAL_TERMS)}")
+        IDEAL_TERMS[term](result)
+    return result
+
+
+def ripple_db(ladder, freq):
+    """Ripple of the ladder's response as the ac bench measures it, up to 0.913 of its own cutoff."""
+    response = ladder.response(freq)
+    return measure.ripple(freq, response, measure.cutoff(freq, response), start=freq[0])
+
+
+def ripple_budget(ladder, freq):
+    """The ripple as fitted, with each term ideal in turn, and with every term ideal ("all")."""
+    freq = _sweep("ripple", freq)
+    budget = {"fitted": ripple_db(ladder, freq)}
+    for term in IDEAL_TERMS:
+        budget[term] = ripple_db(idealised(ladder, [term]), freq)
+    budget["all"] = ripple_db(idealised(ladder, ALL_IDEAL), freq)
+    return budget
+
+
+def all_pole_ripple_db(a, b, points=8000):
+    """Ripple of 1 / (s^3 + a s^2 + b s + 1) as the ac bench measures it, from a thousandth of its cutoff."""
+    def response(freq):
+        s = 2j * np.pi * freq
+        return 1 / (s ** 3 + a * s ** 2 + b * s + 1)
+
+    coarse = np.geomspace(1e-4, 10, points)
+    fc = measure.cutoff(coarse, response(coarse))
+    freq = np.geomspace(fc * 1e-3, fc * 3, points)
+    return measure.ripple(freq, response(freq), fc, start=freq[0])
+
+
+def third_order_floor():
+    """The least ripple that any third-order all-pole lowpass gives in the ac bench's window, and its a and b.
+
+    The search starts from the 1 dB Chebyshev, whose window ends just inside its ripple edge.
+    """
+    from scipy.optimize import minimize
+
+    numerator, denominator = _cheby1()
+    scale = denominator[3] ** (1 / 3)
+    start = np.array([denominator[1] / scale, denominator[2] / scale ** 2])
+    result = minimize(lambda x: all_pole_ripple_db(*(start * np.exp(x))), [0.0, 0.0], method="Nelder-Mead",
+                      options={"xatol": 1e-6, "fatol": 1e-7})
+    if not result.success:
+        raise ModelError(f"floor search did not converge: {result.message}")
+    return float(result.fun), *(start * np.exp(result.x))
+
+
+def _cheby1():
+    from scipy import signal
+
+    return signal.cheby1(3, 1, 1.0, analog=True)
+
+
+# the ladder back from the parameters that the model bench prints
+
+_NUMBER = r"(-?\d+(?:\.\d*)?(?:e[-+]?\d+)?)"
+
+
+def _field(line, key, scale, where):
+    match = re.search(rf"(?:^|[ ,:]){re.escape(key)} {_NUMBER}(?=[ ,]|$)", line)
+    if not match:
+        raise ModelError(f"{where}: no {key} in {line!r}")
+    return float(match.group(1)) * scale
+
+
+def _line(text, pattern, where):
+    matches = re.findall(pattern, text, re.MULTILINE)
+    if len(matches) != 1:
+        raise ModelError(f"expected one line of {where}, found {len(matches)}")
+    return matches[0]
+
+
+def read_ladder(text, band):
+    """The ladder of one range from a model bench log (its "BAND model ..." lines).
+
+    Gm is taken back from the printed T, which carries more digits than the printed Gm.
+    """
+    line = _line(text, rf"^{band} model vtoi: (.*)$", f"{band} vtoi")
+    if "no pole found" in line:
+        raise ModelError(f"{band} vtoi: the log holds no pole")
+    vtoi = Vtoi(_field(line, "Gv", 1e-6, "vtoi"), 1 / (2 * math.pi * _field(line, "pole", 1e6, "vtoi")))
+    integrators = []
+    for number in (1, 2, 3):
+        name = f"integ{number}"
+        line = _line(text, rf"^{band} model {name}: (.*)$", f"{band} {name}")
+        copies, delays = {}, {}
+        for match in re.finditer(rf"(\w+) {_NUMBER} mS delay {_NUMBER} ps", line.split("copies", 1)[-1]):
+            copies[match.group(1)] = float(match.group(2)) * 1e-3
+            delays[match.group(1)] = float(match.group(3)) * 1e-12
+        if not copies:
+            raise ModelError(f"{band} {name}: no copies in {line!r}")
+        gm_ab = _field(line, "gm_ab", 1e-3, name)
+        g_a = _field(line, "G_A", 1e-3, name)
+        g_d = _field(line, "G_D", 1e-6, name)
+        values = dict(gm_ab=gm_ab, g_a=g_a, g_d=g_d, gm=_field(line, "T", 1.0, name) * g_a * g_d / gm_ab,
+                      c_a=_field(line, "C_A", 1e-15, name), c_b=_field(line, "C_B", 1e-12, name),
+                      tau_b=_field(line, "tau_B", 1e-12, name), g_own=_field(line, "own copy", 1e-3, name),
+                      c_ab=_field(line, "C_ab", 1e-15, name), c_fb=_field(line, "C_fb", 1e-15, name))
+        if abs(values["gm"] - _field(line, "Gm", 1e-3, name)) > 1e-7:
+            raise ModelError(f"{band} {name}: Gm and T disagree in {line!r}")
+        integrators.append(Integrator(name, copies=copies, delays=delays, **values))
+    line = _line(text, rf"^{band} model itov: (.*)$", f"{band} itov")
+    itov = Itov(_field(line, "Z", 1.0, "itov"), _field(line, "a1", 1e-12, "itov"), _field(line, "a2", 1e-24, "itov"))
+    return Ladder(vtoi, *integrators, itov)
+
+
+# the model bench's sweep, dec 50 from 10 kHz to 200 MHz
+BENCH_SWEEP = 10 ** (4 + np.arange(round(50 * math.log10(2e8 / 1e4)) + 1) / 50)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv:
+        print("usage: python3 -m hoyladder.model LOG...  (the model bench's command.log)", file=sys.stderr)
+        return 2
+    terms = ["fitted", *IDEAL_TERMS, "all"]
+    print("ripple in dB of the fitted ladder and with one term ideal at a time")
+    for number, term in enumerate(terms):
+        print(f"  column {number + 1}: {term}")
+    for path in argv:
+        try:
+            with open(path) as handle:
+                text = handle.read()
+            for band in ("20m", "5m"):
+                budget = ripple_budget(read_ladder(text, band), BENCH_SWEEP)
+                print(f"{band} " + " ".join(f"{budget[term]:.3f}" for term in terms) + f"  {path}")
+        except (OSError, ModelError, measure.MeasurementError) as error:
+            print(f"{path}: {error}", file=sys.stderr)
+            return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
@@ -236,3 +237,117 @@ def test_dynamic_range_known_answer():
     # 0.5 V peak over 354 uV rms is 60 dB
     assert model.dynamic_range_db(0.5 / math.sqrt(2) / 1000) == pytest.approx(60.0, abs=1e-9)
     assert model.dynamic_range_db(1e-3, full_scale_rms=1.0) == pytest.approx(60.0, abs=1e-9)
+
+
+# ripple budget
+
+CASES = pathlib.Path(__file__).parent / "cases"
+
+
+def delayed_ideal(delay):
+    """The ideal ladder at a 1 Hz ripple edge with every copy lagging by delay (s)."""
+    ladder = model.ideal()
+    for integ in (ladder.integ1, ladder.integ2, ladder.integ3):
+        integ.delays = {name: delay for name in integ.copies}
+    return ladder
+
+
+def test_every_term_of_the_ideal_ladder_is_already_ideal():
+    budget = model.ripple_budget(model.ideal(), FREQ)
+    assert budget["fitted"] == pytest.approx(1.0, abs=0.01)
+    for term, value in budget.items():
+        assert value == pytest.approx(budget["fitted"], abs=1e-9), term
+
+
+def test_copy_delays_raise_the_ripple_and_their_term_takes_it_back():
+    budget = model.ripple_budget(delayed_ideal(0.004), FREQ)
+    assert budget["fitted"] > 1.1
+    assert budget["copy delays"] == pytest.approx(model.ripple_budget(model.ideal(), FREQ)["fitted"], abs=1e-9)
+    assert budget["bank zero"] == pytest.approx(budget["fitted"], abs=1e-9)
+
+
+def test_a_bank_zero_offsets_the_delay_that_it_matches():
+    lagging = delayed_ideal(0.004)
+    offset = model.idealised(lagging, [])
+    for integ in (offset.integ1, offset.integ2, offset.integ3):
+        integ.tau_b = 0.004
+    assert model.ripple_db(offset, FREQ) < model.ripple_db(lagging, FREQ) - 0.05
+    assert lagging.integ1.tau_b == 0.0
+
+
+def test_an_unknown_term_fails():
+    with pytest.raises(model.ModelError, match="no term"):
+        model.idealised(model.ideal(), ["node B pole"])
+
+
+def test_ladder_read_back_from_the_model_bench_log_gives_its_printed_ripple():
+    text = (CASES / "model_bench_tt.log").read_text()
+    for band, printed in (("20m", 1.221), ("5m", 1.046)):
+        ladder = model.read_ladder(text, band)
+        assert model.ripple_db(ladder, model.BENCH_SWEEP) == pytest.approx(printed, abs=0.005)
+    ladder = model.read_ladder(text, "20m")
+    assert ladder.integ2.c_b == pytest.approx(11.1757e-12)
+    assert ladder.integ3.delays == pytest.approx({"to2": 118e-12, "out": 124e-12})
+    assert ladder.integ1.t == pytest.approx(0.9522, abs=1e-6)
+    assert ladder.itov.a2 == pytest.approx(2547063e-24)
+    assert ladder.vtoi.tau_v == pytest.approx(1 / (2 * math.pi * 428.3e6))
+
+
+def test_printed_and_read_ladder_agree(capsys):
+    from hoyladder import benches
+
+    ladder = model.ideal(f_edge=18.26e6)
+    for number, integ in enumerate((ladder.integ1, ladder.integ2, ladder.integ3), start=1):
+        integ.gm, integ.gm_ab, integ.g_a = 65e-6 * number, 0.64e-3, 0.65e-3
+        integ.g_d = 0.97 * integ.gm * integ.gm_ab / integ.g_a
+        integ.c_a, integ.c_ab, integ.c_fb, integ.tau_b = 140e-15 * number, 18e-15, 12e-15, 0.18e-9
+        integ.c_b *= 1e-3
+        integ.g_own *= 0.39e-3
+        integ.copies = {name: 0.6e-3 + 0.1e-3 * index for index, name in enumerate(integ.copies)}
+        integ.delays = {name: 0.12e-9 + 0.02e-9 * index for index, name in enumerate(integ.copies)}
+    ladder.vtoi = model.Vtoi(-177e-6, 0.37e-9)
+    ladder.itov = model.Itov(-5588.4, 1.87e-9, 2.55e-18)
+    benches.print_ladder("20m", ladder)
+    back = model.read_ladder(capsys.readouterr().out, "20m")
+    for first, second in zip((ladder.integ1, ladder.integ2, ladder.integ3), (back.integ1, back.integ2, back.integ3)):
+        for key in ("gm", "gm_ab", "g_a", "g_d", "c_a", "c_b", "tau_b", "g_own", "c_ab", "c_fb"):
+            assert getattr(second, key) == pytest.approx(getattr(first, key), rel=2e-3, abs=1e-18), (first.name, key)
+        assert second.copies == pytest.approx(first.copies, rel=1e-3)
+        assert second.delays == pytest.approx(first.delays, rel=1e-2)
+    assert back.itov.a1 == pytest.approx(1.87e-9, rel=1e-3)
+    assert back.vtoi.gv == pytest.approx(-177e-6, rel=1e-3)
+
+
+@pytest.mark.parametrize("damage", ["drop integ2", "double integ3", "garble C_B", "wrong T", "no vtoi pole"])
+def test_a_damaged_log_fails(damage):
+    lines = (CASES / "model_bench_tt.log").read_text().splitlines()
+    if damage == "drop integ2":
+        lines = [line for line in lines if not line.startswith("20m model integ2")]
+    elif damage == "double integ3":
+        lines += [line for line in lines if line.startswith("20m model integ3")]
+    elif damage == "garble C_B":
+        lines = [line.replace("C_B 6.7270 pF", "C_B n/a pF") for line in lines]
+    elif damage == "wrong T":
+        lines = [line.replace("T 0.9522", "T 0.8522") for line in lines]
+    else:
+        lines = [line.replace("pole 428.3 MHz", "no pole found") for line in lines]
+    with pytest.raises(model.ModelError):
+        model.read_ladder("\n".join(lines), "20m")
+
+
+def test_the_one_db_chebyshev_sits_at_one_db_in_the_bench_window():
+    numerator, denominator = signal.cheby1(3, 1, 1.0, analog=True)
+    scale = denominator[3] ** (1 / 3)
+    assert model.all_pole_ripple_db(denominator[1] / scale, denominator[2] / scale ** 2) == pytest.approx(1.0, abs=2e-3)
+    # the 0.5 dB design droops past its ripple edge inside the window, the 2 dB design shows its full ripple
+    for ripple, least in ((0.5, 1.15), (2.0, 1.95)):
+        numerator, denominator = signal.cheby1(3, ripple, 1.0, analog=True)
+        scale = denominator[3] ** (1 / 3)
+        assert model.all_pole_ripple_db(denominator[1] / scale, denominator[2] / scale ** 2) > least
+
+
+def test_no_third_order_all_pole_lowpass_does_much_better_than_one_db():
+    floor, a, b = model.third_order_floor()
+    assert 0.98 < floor < 1.0
+    for da, db in ((0.02, 0), (-0.02, 0), (0, 0.02), (0, -0.02)):
+        assert model.all_pole_ripple_db(a * (1 + da), b * (1 + db)) > floor
