@@ -6,7 +6,7 @@
 .param wsw = {4.2e7*0.0225*c}
 
 * series zero against the node-A pole of the core, tau over c ohms
-XRZ TOP TB VSSA rppd w={5.9e-4*c/tau} l=2u b=0    ; 18 to 29 ohm, tau of 0.2 ns at c against a node-A pole near 0.8 GHz, the 20 MHz range bank only
+XRZ TOP TB VSSA rppd w={5.9e-4*c/tau} l=2u b=0    ; 18 to 53 ohm, tau of 0.2 ns in integ2 and 0.36 ns in integ1 and integ3 against the node-A poles and copy delays, the 20 MHz range bank only
 
 * fixed part, split between VINT and VSSA so that a VDDA ripple on VINT puts no current into B
 * B follows half of VINT, and the trimmed codes run from 8 to 25 over the corners, so 0.44 c is the measured best compromise

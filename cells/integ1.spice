@@ -1,9 +1,9 @@
-.subckt integ1 A1 B1 A2 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 c=6.86p cpar=0.5p
+.subckt integ1 A1 B1 A2 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 c=6.86p cpar=0.5p tau=0.36n
 * B1 at the scale of Is, x1 into integ2 at twice that, so C1 = g1 times the gm of the own copy over wc
 Xcore A1 B1 VINT VSSA integ na=5 nf=1 nd=1 stretch=1.27    ; A side 41u for Is plus feedback, 100u peak at full scale
 Xown B1 B1 VINT VSSA icopy fingers=6    ; 24u, x1 at 58u peak, the ladder's source termination
 Xto2 B1 A2 VINT VSSA icopy fingers=12    ; 48u, twice x1 into integ2 A, 115u peak
-Xbank B1 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 capbank c={c} cpar={cpar}
+Xbank B1 VINT VDDA VSSA RANGEH T0 T1 T2 T3 T4 capbank c={c} cpar={cpar} tau={tau}    ; zero of 0.36 ns, the best fixed value over the corners beside integ2's 0.2 ns
 XMBAL VINT A1 VSSA VSSA sg13_hv_nmos w=6u l=0.6u ng=5    ; 41u, nmos half of the A pair with its drain on VINT, draws the signal current that Is takes from VINT through the A pair's pmos
 XW1 A1 VSSA cparasitic c=8f
 XW2 B1 VSSA cparasitic c=20f

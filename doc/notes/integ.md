@@ -29,6 +29,10 @@ Currents at tt. The reference copies are integ1's own copy (0.389 mS), integ2's 
 
 At full scale with a 17 MHz tone at tt (benches/blocks/ladder_fs.sp, 90 uA peak into A1, code 16), the largest excursions are 2.5 I0 in integ3's A side and 2.2 I0 in integ2's copy into integ3, and no device falls below 15 % of its quiescent current. The A nodes swing from 0.67 to 1.05 V around 0.86 V. The tone comes out at S 0.28 dB under its small-signal level with a THD of -37.7 dBc, and a 1 MHz full-scale tone gives -42.6 dBc, so the whole filter's half-scale 1 MHz row keeps about 8 dB of margin on the ladder's part.
 
+## VINT balance
+
+vtoi drives A1 from VDDA and itov takes the current at S back to VDDA, so the PMOS half of integ1's A pair and of integ3's output copy change the current drawn from VINT by half the signal, where every other signal current inside the ladder leaves it unchanged. At the band edge the two no longer cancel, and at full scale VINT carried 5.8 mV at the tone at ff_cold, which raised the edge tone's second harmonic by 7 dB. XMBAL in each of integ1 and integ3 is the NMOS half of that pair or copy with its drain on VINT, and draws the same signal current. It costs 41 and 40 uA at tt (doc/notes/linearity.md).
+
 ## Cancellation gain
 
 T is computed in benches/blocks/ladder_t.sp from every conductance at A and B, including the drains of the copies that land there. Its effect on the response is the loss (1 - T) gB over the reference copy's gm, which the deck prints as loss_pct. Because gB is only 10 to 17 % of that gm, a 1 % error of T moves the response 6 to 10 times less than in the first circuit.
@@ -44,7 +48,7 @@ Over 12 mismatch seeds at tt (the same deck with the kit's mismatch models) T sp
 
 ## Node-A pole and series zero
 
-The a unit at gm/ID 8 puts the node-A pole (A to B with B held, benches/blocks/integ_range.sp) at 0.78 GHz at tt, 0.65 GHz at ss_hot, 0.94 GHz at ss_cold and 1.01 GHz at ff_cold. Each bank has an rppd of tau / c in series with its 20 MHz part, and tau is 0.2 ns. The range copies connect ahead of it, so in the 5 MHz range the zero is diluted by the added capacitance and the RANGE switch supplies the rest.
+The a unit at gm/ID 8 puts the node-A pole (A to B with B held, benches/blocks/integ_range.sp) at 0.78 GHz at tt, 0.65 GHz at ss_hot, 0.94 GHz at ss_cold and 1.01 GHz at ff_cold. Each bank has an rppd of tau / c in series with its 20 MHz part. tau is 0.2 ns in the drawn integ2 and 0.36 ns in integ1 and integ3, where it also covers the copies' delays and the node-A poles of integ2 and integ3 (doc/notes/ripple.md). Only the sum of the two matters, and 0.36 ns is the best fixed value over the corners. The range copies connect ahead of it, so in the 5 MHz range the zero is diluted by the added capacitance and the RANGE switch supplies the rest.
 
 ## Results
 
