@@ -90,4 +90,4 @@ Besides the noise bench above, these rows were run on the final circuit, schemat
 | psrr_20m, psrr_5m (dB) | ff_cold | 42.45, 38.51 | |
 | psrr_20m, psrr_5m (dB) | ss_cold | 41.09, 37.77 | |
 
-The before column is the worst corner of the `.ci/run` at 5ac4ab5, where psrr ran from 38.44 to 42.46 dB (20 MHz) and 35.77 to 38.39 dB (5 MHz). psrr_5m at ss_hot lost 0.24 dB. The trimmed codes fell by one at every corner with the longer zero, which moves the best VINT share of the banks (doc/notes/integ.md), and XMBAL adds 81 uA to the follower's load.
+The before column is the worst corner of the `.ci/run` at 5ac4ab5, where psrr ran from 38.44 to 42.46 dB (20 MHz) and 35.77 to 38.39 dB (5 MHz). psrr_5m at ss_hot lost 0.24 dB. These runs do not separate the two changes that can account for it: the trimmed codes fell by one at every corner with the longer zero, and the best VINT share of the banks depends on the code (doc/notes/integ.md), while XMBAL adds 81 uA to the follower's load.
