@@ -2,10 +2,9 @@
 * reference into G, IB sourced in by the bias cell
 XMI IX IX VSSA VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, gm/id 11, long for matching
 XMIC IB IB IX VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, self-biased cascode
-XRI IX IXF VSSA rhigh w=0.5u l=90u b=0    ; 290k, with XCI a pole near 230 kHz that keeps the bias cell's ripple off G
-XCI IXF VSSA cap_cmim w=40u l=40u    ; 2.4 pF
-XMO PX IXF VSSA VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, copy of XMI
+XMO PX IX VSSA VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, copy of XMI
 XMOC P IB PX VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, cascode, P follows VDDA so XMO must not see it
+XCX VDDA PX cap_cmim w=8u l=8u    ; 96 fF, its current cancels the bias cell's ripple in IB and the charging current of P
 XMPD P P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10u, long so that VINT moves little with VDDA
 XMPS1 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u into G, four copies of XMPD for 42u, under 0.25 V of headroom at ss_cold
 XMPS2 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
@@ -40,7 +39,7 @@ XCV VINT VSSA cap_cmim w=150u l=150u    ; 34 pF, holds VINT against the branches
 * unity through itov, so it leaves the replica through its own pole.
 XRK VDDA GK VSSA rhigh w=0.5u l=90u b=0    ; 290k, pole near 230 kHz with XCK
 XCK GK VSSA cap_cmim w=40u l=40u    ; 2.4 pF
-XRN VM VN VSSA rhigh w=0.5u l=90u b=0    ; 290k, pole near 230 kHz with XCN
+XRN VM VN VSSA rhigh w=0.5u l=45u b=0    ; 145k, pole near 460 kHz with XCN
 XCN VN VSSA cap_cmim w=40u l=40u    ; 2.4 pF
 
 XW1 P VSSA cparasitic c=3f
@@ -54,5 +53,4 @@ XW8 VM VSSA cparasitic c=3f
 XW9 GK VSSA cparasitic c=3f
 XW10 DF VSSA cparasitic c=10f
 XW11 DF1 VSSA cparasitic c=3f
-XW12 IXF VSSA cparasitic c=3f
 .ends rail
