@@ -86,8 +86,9 @@ let vint = v(xdut.vint)
 let vn = v(xdut.vn)
 echo "rail VINT $&vint V, VN $&vn V"
 let gate_room = v(vdda) - v(xdut.xrail.g)
-let follower_margin = v(vdda) - v(xdut.vint) - @n.xdut.xrail.xmf.nsg13_hv_nmos[vdss]
-echo "rail VDDA minus follower gate $&gate_room V, follower drain-source margin over its saturation voltage $&follower_margin V"
+let follower_margin = v(xdut.xrail.df) - v(xdut.vint) - @n.xdut.xrail.xmf.nsg13_hv_nmos[vdss]
+let cascode_margin = v(vdda) - v(xdut.xrail.df) - @n.xdut.xrail.xmk.nsg13_hv_nmos[vdss]
+echo "rail VDDA minus follower gate $&gate_room V, drain-source margin over the saturation voltage of the follower $&follower_margin V and of its cascode $&cascode_margin V"
 ac dec 100 10k 10g
 
 * loop gain from the voltage and current injection ratios

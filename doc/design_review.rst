@@ -68,8 +68,10 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
      - With fast resistors at ss and -40 C the follower leaves saturation.
      - Serious
      - The locked ss_cold corner has fast passives. Integrator devices sit near gm/ID 12. The follower and
-       its replica both have their drains on VDDA.
-     - ``stab`` prints VDDA minus the follower gate. Rows ``fc_20m`` and ``psrr_20m`` at ss_cold.
+       its replica each sit under an NMOS cascode with its drain on VDDA, which costs headroom above VINT
+       but not at the follower's gate.
+     - ``stab`` prints VDDA minus the follower gate and the drain-source margin of the follower and of its
+       cascode over their saturation voltages. Rows ``fc_20m`` and ``psrr_20m`` at ss_cold.
    * - R9
      - With DVDD absent the EN shifter keeps its power-up state.
      - Serious
