@@ -189,3 +189,47 @@ def worst(values, key):
     if not all(math.isfinite(value) for value in values):
         raise MeasurementError(f"a figure is not finite: {values}")
     return max(values) if key == "max" else min(values)
+
+
+SAMPLED_RECORD_LEAST = 16
+# rounding of a double-precision FFT lies near -300 dB; SNDR is only read down to -200 dB
+SAMPLED_RESOLUTION = 1e-20
+
+
+def sndr_db(samples, tone, sample_rate):
+    """SNDR of a coherently sampled tone: its bin against every other bin up to Nyquist, DC left out."""
+    try:
+        samples = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasurementError("samples must be numbers") from None
+    if samples.ndim != 1:
+        raise MeasurementError(f"samples must be one record, got shape {samples.shape}")
+    count = samples.size
+    if count < SAMPLED_RECORD_LEAST:
+        raise MeasurementError(f"the record has {count} samples, at least {SAMPLED_RECORD_LEAST} are needed")
+    if not np.all(np.isfinite(samples)):
+        raise MeasurementError("the record holds a NaN or an infinite value")
+    tone = _frequency(tone, "tone")
+    sample_rate = _frequency(sample_rate, "sample rate")
+
+    cycles = tone * count / sample_rate
+    tone_bin = round(cycles)
+    if abs(cycles - tone_bin) > 1e-6:
+        raise MeasurementError(f"{tone:.6g} Hz is not coherent: {cycles:.6f} periods in {count} samples")
+    if not 0 < tone_bin < count / 2:
+        raise MeasurementError(f"tone bin {tone_bin} is outside 1 to {(count - 1) // 2} of a {count}-sample record")
+    if math.gcd(tone_bin, count) != 1:
+        raise MeasurementError(f"tone bin {tone_bin} shares a factor with the record length {count}")
+
+    # one-sided power of each bin, the Nyquist bin of an even record counted once
+    power = np.abs(np.fft.rfft(samples) / count) ** 2
+    power[1:] *= 2
+    if count % 2 == 0:
+        power[-1] /= 2
+    signal = power[tone_bin]
+    rest = power[1:tone_bin].sum() + power[tone_bin + 1:].sum()
+    if not signal > 0 or int(np.argmax(power[1:])) + 1 != tone_bin:
+        raise MeasurementError(f"bin {tone_bin} is not the largest in the record, so it holds no tone at {tone:.6g} Hz")
+    if not rest > SAMPLED_RESOLUTION * signal:
+        raise MeasurementError("the record holds nothing but the tone, SNDR is below resolution")
+    return float(10 * np.log10(signal / rest))
