@@ -5,7 +5,7 @@ CROSSING_BENCHES := func stab startup power
 CROSSING_SAMPLED := ac trim
 CROSSING_BLOCKS := bias_op lshift_tran vtoi_dc itov_ac ladder_ac
 
-.PHONY: all deps response plots gmid gds unit signoff test crossings model-mismatch tone tone-plot clean
+.PHONY: all deps response plots gmid gds unit signoff test crossings model-mismatch tone tone-plot adc clean
 
 all: response
 
@@ -80,6 +80,14 @@ tone: gds
 
 tone-plot: tone
 	cp build/tone_spectrum.png doc/tone_spectrum.png
+
+# outside CI: every tone, reset case and range of the adc bench at one corner (CI runs its edge tones only)
+ADC_CORNER ?= tt
+adc: gds
+	@mkdir -p build/adc
+	ADC_FULL=1 signoff sim signoff/hoyladder.toml adc --corner $(ADC_CORNER) --samples 0 -j 1 \
+	  --out build/adc/$(ADC_CORNER) > build/adc/$(ADC_CORNER).log 2>&1; status=$$?; \
+	cat build/adc/$(ADC_CORNER).log; find build/adc/$(ADC_CORNER) -name command.log -exec cat {} \; ; exit $$status
 
 clean:
 	rm -rf build
