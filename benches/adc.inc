@@ -24,6 +24,6 @@ XCS cs 0 cap_cmim w=25.8u l=25.8u
 XSR cs reset rst 0 sg13_hv_nmos w=20u l=0.45u ng=4
 XW1 cs 0 cparasitic c=10f
 
-* 1 GOhm keeps the capacitor from floating between two open switches, where ngspice stopped at clock edges in the
-* 5 MHz range (timestep too small); it moves a held sample by under 10 uV
+* 1 GOhm keeps the capacitor from floating between two open switches, which once stopped ngspice at a clock edge in
+* the 5 MHz range (timestep too small); it moves a held sample by under 10 uV
 rleak cs 0 1g

@@ -28,6 +28,8 @@ LEAD_PERIODS = 4
 # ladder needs none; 0.4 and 1.6 us are ten times the slowest decay of the prototype's poles in each range
 SETTLE = {"20m": 0.4e-6, "5m": 1.6e-6}
 STEPS_PER_PERIOD = 20
+# steps of 2.5 ns stopped ngspice at track edges in the 5 MHz range (timestep too small), 1 ns ones did not
+MAX_STEP = 1e-9
 
 RESETS = {"vssa": "reset to VSSA", "mid": "reset to the output's rest level"}
 
@@ -81,7 +83,7 @@ def run(bench, band, code, frequency, count, reset=None, level=0.0):
         fixture_path, saved = (benches.FIXTURE, CLOCKS), "v(out)"
     else:
         fixture_path, saved = (SAMPLER, CLOCKS), "v(out) v(cs) i(vsense)"
-    body = (f"save {saved}\ntran {period / 100:g} {stop:g} {settle - period:g} {period / STEPS_PER_PERIOD:g}\n"
+    body = (f"save {saved}\ntran {period / 100:g} {stop:g} {settle - period:g} {min(period / STEPS_PER_PERIOD, MAX_STEP):g}\n"
             f"write RAW {saved}")
     plot = rawfile.find(bench.simulate(body, params, fixture_path=fixture_path), "Transient Analysis")
     time = np.real(plot["time"])
