@@ -81,11 +81,13 @@ tone: gds
 tone-plot: tone
 	cp build/tone_spectrum.png doc/tone_spectrum.png
 
-# outside CI: every tone, reset case and range of the adc bench at one corner (CI runs its edge tones only)
+# outside CI: the adc bench at one corner with every tone, reset case and range, or another of its sets (ADC_SET=20m);
+# CI runs its edge tone in the 20 MHz range
 ADC_CORNER ?= tt
+ADC_SET ?= full
 adc: gds
 	@mkdir -p build/adc
-	ADC_FULL=1 signoff sim signoff/hoyladder.toml adc --corner $(ADC_CORNER) --samples 0 -j 1 \
+	ADC_SET=$(ADC_SET) signoff sim signoff/hoyladder.toml adc --corner $(ADC_CORNER) --samples 0 -j 1 \
 	  --out build/adc/$(ADC_CORNER) > build/adc/$(ADC_CORNER).log 2>&1; status=$$?; \
 	cat build/adc/$(ADC_CORNER).log; find build/adc/$(ADC_CORNER) -name command.log -exec cat {} \; ; exit $$status
 

@@ -33,9 +33,16 @@ MAX_STEP = 1e-9
 
 RESETS = {"vssa": "reset to VSSA", "mid": "reset to the output's rest level"}
 
-# record lengths: the full set (ADC_FULL=1, make adc) and the set that CI runs at every corner
-FULL_SET = {"tones": ("1mhz", "edge"), "resets": ("vssa", "mid"), "counts": {"1mhz": {"20m": 80, "5m": 20}, "edge": {"20m": 53, "5m": 53}}}
-CI_SET = {"tones": ("edge",), "resets": ("vssa",), "counts": {"edge": {"20m": 29, "5m": 29}}}
+# the sets, chosen by ADC_SET: every tone, reset case and range (full, make adc); the 20 MHz range alone, where the
+# track phase is a quarter as long and the loss is found, with shorter records (20m, a 40-sample record puts the
+# 1 MHz tone at 2 MHz); and the edge tone of the 20 MHz range reset to VSSA, which CI runs at every corner
+SETS = {
+    "full": {"bands": ("20m", "5m"), "tones": ("1mhz", "edge"), "resets": ("vssa", "mid"),
+             "counts": {"1mhz": {"20m": 80, "5m": 20}, "edge": {"20m": 53, "5m": 53}}},
+    "20m": {"bands": ("20m",), "tones": ("1mhz", "edge"), "resets": ("vssa", "mid"),
+            "counts": {"1mhz": {"20m": 40}, "edge": {"20m": 29}}},
+    "ci": {"bands": ("20m",), "tones": ("edge",), "resets": ("vssa",), "counts": {"edge": {"20m": 29}}},
+}
 
 
 def coherent_bin(target, sample_rate, count):
@@ -146,7 +153,7 @@ def tone_case(bench, band, code, label, count, resets):
 
 def adc_bench(bench, chosen):
     losses = []
-    for band in RATES:
+    for band in chosen["bands"]:
         code = bench.find_code(band)
         shifts = []
         for label in chosen["tones"]:
@@ -164,10 +171,13 @@ def main(argv=None):
     if argv:
         print("usage: python3 -m hoyladder.adc_bench (a command bench of signoff/hoyladder.toml)", file=sys.stderr)
         return 2
-    full = os.environ.get("ADC_FULL", "") not in ("", "0")
-    chosen = FULL_SET if full else CI_SET
-    print(f"adc {'full' if full else 'CI'} set: tones {', '.join(chosen['tones'])}, resets {', '.join(chosen['resets'])}, "
-          f"track {TRACK:.2f} of the period, {1e12 * EDGE:.0f} ps edges")
+    name = os.environ.get("ADC_SET") or "ci"
+    if name not in SETS:
+        print(f"adc: ADC_SET must be one of {', '.join(SETS)}, not {name!r}", file=sys.stderr)
+        return 2
+    chosen = SETS[name]
+    print(f"adc set {name}: ranges {', '.join(chosen['bands'])}, tones {', '.join(chosen['tones'])}, "
+          f"resets {', '.join(chosen['resets'])}, track {TRACK:.2f} of the period, {1e12 * EDGE:.0f} ps edges")
     bench = benches.Bench.from_signoff("adc")
     try:
         adc_bench(bench, chosen)

@@ -158,3 +158,22 @@ def test_sample_times_end_each_track_phase():
     assert np.allclose(np.diff(starts), period)
     assert np.allclose(ends - starts, adc_bench.TRACK * period)
     assert starts[0] == pytest.approx(adc_bench.SETTLE["20m"])
+
+
+@pytest.mark.parametrize("name", sorted(adc_bench.SETS))
+def test_each_set_has_a_record_for_every_tone_and_range(name):
+    chosen = adc_bench.SETS[name]
+    for tone in chosen["tones"]:
+        for band in chosen["bands"]:
+            count = chosen["counts"][tone][band]
+            target = 1e6 if tone == "1mhz" else 0.9 * adc_bench.RIPPLE_EDGES[band]
+            number, frequency = adc_bench.coherent_bin(target, adc_bench.RATES[band], count)
+            assert count >= measure.SAMPLED_RECORD_LEAST
+            assert abs(frequency - target) < adc_bench.RATES[band] / count
+    assert set(chosen["resets"]) <= set(adc_bench.RESETS)
+
+
+def test_unknown_set_is_refused(monkeypatch, capsys):
+    monkeypatch.setenv("ADC_SET", "nokit")
+    assert adc_bench.main([]) == 2
+    assert "ADC_SET" in capsys.readouterr().err
