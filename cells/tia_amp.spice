@@ -9,13 +9,13 @@ XMNV1 VCN VCN VCM VSSA sg13_hv_nmos w=1.5u l=0.45u $ 4.3u, gm/id 13, near the de
 XMNV2 VCM VCN VSSA VSSA sg13_hv_nmos w=0.5u l=2u $ 4.3u, triode, sets the mirror drains near 0.36 v
 
 * input stage
-XMT TAIL BP0 VDDA VDDA sg13_hv_pmos w=80u l=1u ng=20 $ 43u, gm/id 9, its noise and ripple are common mode
-XM1A GN INP TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 21u, gm/id 11, sets the input noise
-XM1B XD INM TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 21u, matches xm1a
-XM4B XD VCN CB VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 22u, gm/id 13, mirror cascode
-XM4A GN VCN CA VSSA sg13_hv_nmos w=8u l=0.45u ng=2 $ 22u, cascode, its source takes the compensation current
-XM3B CB XD VSSA VSSA sg13_hv_nmos w=8u l=2u ng=2 $ 22u, gm/id 6, long for flicker, low-voltage cascode mirror input
-XM3A CA XD VSSA VSSA sg13_hv_nmos w=8u l=2u ng=2 $ 22u, mirror output
+XMT TAIL BP0 VDDA VDDA sg13_hv_pmos w=240u l=1u ng=60 $ 129u, gm/id 9, three times the slew into xcc that the adc's kick takes
+XM1A GN INP TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 64u, kept at its size so that gm rises less than the slew rate
+XM1B XD INM TAIL TAIL sg13_hv_pmos w=24u l=0.45u ng=4 $ 64u, matches xm1a
+XM4B XD VCN CB VSSA sg13_hv_nmos w=24u l=0.45u ng=6 $ 64u, mirror cascode
+XM4A GN VCN CA VSSA sg13_hv_nmos w=24u l=0.45u ng=6 $ 64u, cascode, its source takes the compensation current
+XM3B CB XD VSSA VSSA sg13_hv_nmos w=24u l=2u ng=6 $ 64u, long for flicker, low-voltage cascode mirror input
+XM3A CA XD VSSA VSSA sg13_hv_nmos w=24u l=2u ng=6 $ 64u, mirror output
 
 * class-ab control, a floating source between the output gates
 XMIA GP BP0 VDDA VDDA sg13_hv_pmos w=16u l=1u ng=4 $ 8.6u into gp, gm/id 9, four reference fingers
@@ -33,8 +33,8 @@ XMRP2 VBP VBP PR VDDA sg13_hv_pmos w=6u l=0.45u $ 4.1u, replica of xmap
 XMRP1 PR PR VDDA VDDA sg13_hv_pmos w=5u l=0.45u $ 4.1u, one finger of xm6, which idles at 67u
 
 * output stage
-XM5 OUT GN VSSA VSSA sg13_hv_nmos w=60u l=0.45u ng=12 $ 67u at rest, gm/id 17, sinks 150u with out at 0.2 v
-XM6 OUT GP VDDA VDDA sg13_hv_pmos w=60u l=0.45u ng=12 $ 67u at rest, gm/id 10, sources 150u
+XM5 OUT GN VSSA VSSA sg13_hv_nmos w=90u l=0.45u ng=18 $ 100u at rest, gm/id 17, 18 fingers hold the output pole over the faster loop
+XM6 OUT GP VDDA VDDA sg13_hv_pmos w=90u l=0.45u ng=18 $ 100u at rest, gm/id 10, sources the adc's kick
 
 * bias decoupling, the cascode gate and the references otherwise add noise above 1 mhz
 XCVN VCN VSSA cap_cmim w=14u l=14u $ 300f
@@ -42,7 +42,7 @@ XCBP BP0 VDDA cap_cmim w=14u l=14u $ 300f
 XCIB IB VSSA cap_cmim w=14u l=14u $ 300f
 
 * compensation into the cascode source
-XCC CA OUT cap_cmim w=14u l=14u $ 300f, 56 degrees or more with 1 pf
+XCC CA OUT cap_cmim w=19u l=19u $ 550f, 45 degrees or more at ss_cold with the faster input stage (470f gave 42.8)
 
 * off state
 * every gate is driven to its off rail, or the floating source carries current from gp into the input pair
