@@ -28,20 +28,23 @@ LEAD_PERIODS = 4
 # ladder needs none; 0.4 and 1.6 us are ten times the slowest decay of the prototype's poles in each range
 SETTLE = {"20m": 0.4e-6, "5m": 1.6e-6}
 STEPS_PER_PERIOD = 20
-# steps of 2.5 ns stopped ngspice at track edges in the 5 MHz range (timestep too small), 1 ns ones did not
-MAX_STEP = 1e-9
+# steps of 1 ns and more stopped ngspice at some track edges in the 5 MHz range (timestep too small); each run that
+# had stopped went through with 0.5 ns
+MAX_STEP = 0.5e-9
 
 RESETS = {"vssa": "reset to VSSA", "mid": "reset to the output's rest level"}
 
 # the sets, chosen by ADC_SET: every tone, reset case and range (full, make adc); the 20 MHz range alone, where the
 # track phase is a quarter as long and the loss is found, with shorter records (20m, a 40-sample record puts the
-# 1 MHz tone at 2 MHz); and the edge tone of the 20 MHz range reset to VSSA, which CI runs at every corner in 19
+# 1 MHz tone at 2 MHz); the 5 MHz range alone, as in the full set (5m); and the edge tone of the 20 MHz range reset to VSSA, which CI runs at every corner in 19
 # samples (16.84 MHz, bin 4) to stay near 10 CPU minutes for the four corners
 SETS = {
     "full": {"bands": ("20m", "5m"), "tones": ("1mhz", "edge"), "resets": ("vssa", "mid"),
              "counts": {"1mhz": {"20m": 80, "5m": 20}, "edge": {"20m": 53, "5m": 53}}},
     "20m": {"bands": ("20m",), "tones": ("1mhz", "edge"), "resets": ("vssa", "mid"),
             "counts": {"1mhz": {"20m": 40}, "edge": {"20m": 29}}},
+    "5m": {"bands": ("5m",), "tones": ("1mhz", "edge"), "resets": ("vssa", "mid"),
+           "counts": {"1mhz": {"5m": 20}, "edge": {"5m": 53}}},
     "ci": {"bands": ("20m",), "tones": ("edge",), "resets": ("vssa",), "counts": {"edge": {"20m": 19}}},
 }
 
