@@ -36,8 +36,8 @@ RESETS = {"vssa": "reset to VSSA", "mid": "reset to the output's rest level"}
 
 # the sets, chosen by ADC_SET: every tone, reset case and range (full, make adc); the 20 MHz range alone, where the
 # track phase is a quarter as long and the loss is found, with shorter records (20m, a 40-sample record puts the
-# 1 MHz tone at 2 MHz); the 5 MHz range alone, as in the full set (5m); and the edge tone of the 20 MHz range reset to VSSA, which CI runs at every corner in 19
-# samples (16.84 MHz, bin 4) to stay near 10 CPU minutes for the four corners
+# 1 MHz tone at 2 MHz); the 5 MHz range alone as in the full set (5m); and the edge tone of the 20 MHz range reset to
+# VSSA, which CI runs at every corner in 19 samples (16.84 MHz, bin 4) to stay near 10 CPU minutes for the four corners
 SETS = {
     "full": {"bands": ("20m", "5m"), "tones": ("1mhz", "edge"), "resets": ("vssa", "mid"),
              "counts": {"1mhz": {"20m": 80, "5m": 20}, "edge": {"20m": 53, "5m": 53}}},
