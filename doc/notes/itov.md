@@ -8,21 +8,21 @@ With ENH low, itov shunts IB and pulls OUT to VSSA, and every gate of the amplif
 
 | figure | tt | ss_hot | ff_cold | ss_cold | deck |
 |---|---|---|---|---|---|
-| tia_pm_deg, 1 pF | 57.2 | 64.5 | 51.1 | 47.7 | stab.sp |
-| tia_pm_deg, wire only | 88.3 | 93.6 | 74.2 | 72.3 | stab.sp |
-| loop crossover, 1 pF (MHz) | 127.9 | 102.0 | 156.2 | 150.1 | stab.sp |
-| closed-loop bandwidth, 1 pF (MHz) | 194.7 | 170.5 | 220.7 | 220.0 | stab.sp |
-| closed-loop peaking (dB) | 0.97 | 0.75 | 1.24 | 1.78 | stab.sp |
-| transimpedance (kOhm) | 5.59 | 6.20 | 4.99 | 4.99 | itov_ac.sp |
-| phase at 20 MHz (deg) | -14.3 | -17.8 | -11.3 | -12.0 | itov_ac.sp |
-| quiescent VDDA current (uA) | 136 | 125 | 153 | 124 | itov_ac.sp |
-| S offset from VN (mV) | -4.7 | -4.4 | -5.1 | -3.7 | itov_ac.sp |
-| THD, 90 uA at 1 MHz, VN 0.75 V (dBc) | -77.0 | -75.1 | -78.9 | -76.6 | itov_tran.sp |
-| THD, 90 uA at 17 MHz, VN 0.7 V (dBc) | -50.8 | -47.4 | -55.5 | -50.7 | itov_tran.sp |
+| tia_pm_deg, 1 pF | 62.3 | 68.9 | 54.9 | 54.7 | stab.sp |
+| tia_pm_deg, wire only | 77.6 | 87.5 | 67.1 | 69.1 | stab.sp |
+| loop crossover, 1 pF (MHz) | 141.5 | 118.2 | 169.7 | 166.7 | stab.sp |
+| closed-loop bandwidth, 1 pF (MHz) | 170.0 | 142.8 | 204.3 | 204.1 | stab.sp |
+| closed-loop peaking (dB) | 0.40 | 0.21 | 0.67 | 0.82 | stab.sp |
+| transimpedance (kOhm) | 5.59 | 6.20 | 5.00 | 4.99 | itov_ac.sp |
+| phase at 20 MHz (deg) | -13.1 | -16.2 | -10.3 | -11.0 | itov_ac.sp |
+| quiescent VDDA current (uA) | 256 | 239 | 283 | 237 | itov_ac.sp |
+| S offset from VN (mV) | -3.7 | -3.8 | -3.8 | -3.1 | itov_ac.sp |
+| THD, 90 uA at 1 MHz, VN 0.75 V (dBc) | -81.7 | -79.6 | -83.4 | -81.9 | itov_tran.sp |
+| THD, 90 uA at 17 MHz, VN 0.7 V (dBc) | -59.4 | -53.2 | -64.3 | -60.2 | itov_tran.sp |
 | OUT with ENH low against 90 uA (mV) | 13 | 18 | 9 | 12 | itov_tran.sp |
-| VDDA current with ENH low (uA) | 0.0008 | 0.001 | 0.0008 | 0.0007 | itov_tran.sp |
+| VDDA current with ENH low (uA) | 0.0020 | 0.0027 | 0.0018 | 0.0017 | itov_tran.sp |
 
-The stab.sp rows come from the whole `signoff run signoff/hoyladder.toml` of 2026-12-23 at commit 1db11c2 (schematic, with the extracted integ2 in the filter that sets VINT and VN), the others from the block decks named, schematic. The phase at 20 MHz and the bandwidth with 1 pF are those of the first circuit at ss_hot (-17.9 degrees, 153 MHz). The S offset is systematic: XMIA delivers 8.6 uA and XMIB sinks 7.9 uA at tt, and the difference unbalances the input pair. The 17 MHz distortion is generated in itov and is not filtered by the ladder. At ss_hot the amplifier adds 167 uV rms and the feedback network 88 uV rms to the output noise of the whole filter in the 20 MHz range, from the revised noise table in doc/notes/noise.md (trimmed code, the whole run of 2026-12-23). The input pair leads, then the mirror and the floating-source currents.
+The stab.sp rows come from `signoff sim signoff/hoyladder.toml stab --corner CORNER --samples 0 -j 1` at commit e9c593b (schematic, with the extracted integ2 in the filter that sets VINT and VN), the others from the block decks named at the same commit, schematic. Before the amplifier was resized for the ADC's kick (commit 1db11c2) the margin was 47.7 to 64.5 degrees, the crossover 102 to 156 MHz and the quiescent current 124 to 153 uA. The phase at 20 MHz and the bandwidth with 1 pF of the first circuit at ss_hot were -17.9 degrees and 153 MHz. The S offset is systematic: XMIA delivers 8.6 uA and XMIB sinks 7.9 uA at tt, and the difference unbalances the input pair. The 17 MHz distortion is generated in itov and is not filtered by the ladder. At ss_hot the amplifier adds 124 uV rms and the feedback network 87 uV rms to the output noise of the whole filter in the 20 MHz range (`signoff sim signoff/hoyladder.toml noise --corner ss_hot` at e9c593b, trimmed code, schematic with the extracted integ2), against 167 and 88 uV before the resizing. The input pair leads, then the mirror and the floating-source currents.
 
 ## Design failures
 
