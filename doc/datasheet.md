@@ -97,7 +97,13 @@ From the `.ci/run` of 2026-12-23 on a clean clone at commit 5ac4ab5 (8 cores, 10
 
 ### ADC load
 
-OUT is the output of a class-AB transimpedance stage that holds 1 pF with 47.7 to 64.5 degrees of phase margin over the corners (tia_pm, schematic with the extracted integ2) and 52.8 degrees or more over the mismatch samples and the crossings. A larger sampling capacitor lowers that margin and is not characterised. OUT rests at VN, 0.78 to 0.89 V over the corners, and swings 0.5 V either way at full scale, so the ADC's input range must cover about 0.28 to 1.39 V. The rest level spreads with a sigma of 21 mV over the mismatch samples at tt.
+OUT is the output of a class-AB transimpedance stage that holds 1 pF with 54.7 to 68.9 degrees of phase margin over the corners (tia_pm, stab bench at commit e9c593b, schematic with the extracted integ2) and 60.1 degrees or more over the 8 mismatch samples at tt. A larger sampling capacitor lowers that margin and is not characterised. OUT rests at VN, 0.78 to 0.89 V over the corners, and swings 0.5 V either way at full scale, so the ADC's input range must cover about 0.28 to 1.39 V. The rest level spreads with a sigma of 21 mV over the mismatch samples at tt.
+
+OUT was also characterised into a sampling input (adc bench, hoyladder/adc_bench.py): a sg13_hv_nmos track switch (w=20u, l=0.45u, 4 fingers), a 1 pF cap_cmim and an equal reset switch, clocked from a source with 200 ps track edges through 50 Ohm. The input tracks for 0.45 of each period and is reset from 0.55 to 0.85 of the period, at 80 MS/s in the 20 MHz range and 20 MS/s in the 5 MHz range, either to VSSA or to OUT's rest level. The sampled value is the capacitor voltage at the end of the track phase. The table gives the SNDR of a coherently sampled half-scale tone into this input against the same run into the static 1 pF (loss), the worse of the two reset cases, and the shift of the sampled mean with the reset to VSSA.
+
+ADC_TABLE
+
+The loss is under 1 dB in the 5 MHz range at every corner. In the 20 MHz range the track phase is 5.6 ns, the output stage's recovery from the kick is not complete and its residue is not linear in the output level, and the loss reaches ADC_WORST. The figures are `make adc ADC_CORNER=CORNER` (ADC_SET=full) at commit e9c593b, schematic with the extracted integ2; the 5 MHz range at ADC_5M_RUNS comes from ADC_SET=5m at the same commit, where the full set stopped, and ss_cold's 20 MHz range ADC_SSCOLD_NOTE. A longer track phase, a slower rate or a capacitor reset near OUT's level lowers the kick; noise of the devices is absent in transient, so these are distortion figures at half scale.
 
 ### Start-up and the EN and DVDD order
 
@@ -112,7 +118,7 @@ The untrimmed cutoff at code 16 lies within about 20 % of the target over proces
 - The rail's and the bias cell's noise is in the transistor .noise figures, but the model's noise leaves it out (doc/notes/model.md).
 - Only integ2 is drawn. Every other block is a schematic with estimated wire loads, and the bias cell's XMNB needs an isolated p-well when it is drawn.
 - Noise is a .noise estimate, since ngspice's devices are silent in transient.
-- Sampling capacitors above 1 pF, source resistances other than 1 kOhm and common-mode levels outside 1.2 to 1.6 V were not simulated.
+- Sampling capacitors above 1 pF, sampling inputs other than the one of the ADC load note, source resistances other than 1 kOhm and common-mode levels outside 1.2 to 1.6 V were not simulated.
 - Distortion of a full-scale tone near the band edge is reported (down to -31.5 dBc at ff_cold in the 5 MHz range, README) and bound by no row; the THD row holds a half-scale 1 MHz tone.
 
 ## The model
