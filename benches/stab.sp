@@ -33,18 +33,30 @@ vinn inn_src 0 {vcm}
 EVN vnl 0 xdut.vn 0 1
 EVINT vintl 0 xdut.vint 0 1
 
+* each loop on its own supply, since a probe's 1 A moves the supply behind its 1 ohm
+VDD1V vdd1v_s 0 dc {vdd}
+RDD1V vdd1v_s vdda1v 1
+VDD1I vdd1i_s 0 dc {vdd}
+RDD1I vdd1i_s vdda1i 1
+VDD0V vdd0v_s 0 dc {vdd}
+RDD0V vdd0v_s vdda0v 1
+VDD0I vdd0i_s 0 dc {vdd}
+RDD0I vdd0i_s vdda0i 1
+VDDCL vddcl_s 0 dc {vdd}
+RDDCL vddcl_s vddacl 1
+
 * 1 pf adc capacitor
-XL1V vdda vintl vnl out1v s1v stab_loop vinj=1 iinj=0
-XL1I vdda vintl vnl out1i s1i stab_loop vinj=0 iinj=1
+XL1V vdda1v vintl vnl out1v s1v stab_loop vinj=1 iinj=0
+XL1I vdda1i vintl vnl out1i s1i stab_loop vinj=0 iinj=1
 XC1V out1v 0 cap_cmim w=25.8u l=25.8u
 XC1I out1i 0 cap_cmim w=25.8u l=25.8u
 
 * wire only
-XL0V vdda vintl vnl out0v s0v stab_loop vinj=1 iinj=0
-XL0I vdda vintl vnl out0i s0i stab_loop vinj=0 iinj=1
+XL0V vdda0v vintl vnl out0v s0v stab_loop vinj=1 iinj=0
+XL0I vdda0i vintl vnl out0i s0i stab_loop vinj=0 iinj=1
 
 * closed loop with 1 pf, current into s
-XCLOSED vdda vintl vnl outcl scl stab_loop vinj=0 iinj=0
+XCLOSED vddacl vintl vnl outcl scl stab_loop vinj=0 iinj=0
 XCCL outcl 0 cap_cmim w=25.8u l=25.8u
 IS 0 scl dc 0 ac 1
 

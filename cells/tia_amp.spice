@@ -27,10 +27,10 @@ XCAB GP GN cap_cmim w=8u l=8u $ 100f, moves both gates together above the floati
 * translinear references, one output finger under a replica of xman and of xmap
 XMSN VBN BP0 VDDA VDDA sg13_hv_pmos w=8u l=1u ng=2 $ 4.3u into the nmos stack
 XMRN2 VBN VBN NR VSSA sg13_hv_nmos w=2u l=0.45u $ 4.3u, replica of xman
-XMRN1 NR NR VSSA VSSA sg13_hv_nmos w=5u l=0.45u $ 4.3u, one finger of xm5, which idles at 67u
+XMRN1 NR NR VSSA VSSA sg13_hv_nmos w=5u l=0.45u $ 4.3u, one finger of xm5, which idles at 100u
 XMSP VBP IB VSSA VSSA sg13_hv_nmos w=4u l=2u ng=2 $ 4.1u out of the pmos stack
 XMRP2 VBP VBP PR VDDA sg13_hv_pmos w=6u l=0.45u $ 4.1u, replica of xmap
-XMRP1 PR PR VDDA VDDA sg13_hv_pmos w=5u l=0.45u $ 4.1u, one finger of xm6, which idles at 67u
+XMRP1 PR PR VDDA VDDA sg13_hv_pmos w=5u l=0.45u $ 4.1u, one finger of xm6, which idles at 100u
 
 * output stage
 XM5 OUT GN VSSA VSSA sg13_hv_nmos w=90u l=0.45u ng=18 $ 100u at rest, gm/id 17, 18 fingers hold the output pole over the faster loop
