@@ -87,7 +87,14 @@ It met the aim at three corners, missed it at ss_hot, and could not be kept: sta
 
 Attempt 3 is attempt 2 with 550 fF of compensation, which brings ss_cold to 54.7 degrees (stab.sp) and costs slew rate. It is the circuit of commit e9c593b. itov draws 256 uA at tt, 119 uA more than before, and the filter 4.34 mW (power bench). The full set (20 MHz range, then the 5 MHz range from the 5m set where the full set stopped):
 
-FINAL_TABLE
+| corner | 1 MHz, VSSA | 1 MHz, rest level | edge, VSSA | edge, rest level | mean shift, VSSA (mV) | 5 MHz range, 1 MHz (VSSA, rest) | 5 MHz range, edge (VSSA, rest) |
+|---|---|---|---|---|---|---|---|
+| tt | -4.56 | 1.56 | -0.47 | 0.23 | -8.6, -9.2 | -0.05, 0.01 | 0.02, 0.06 |
+| ss_hot | -3.70 | 3.48 | 3.17 | 5.85 | 0.7, 0.5 | 0.10, 0.15 | 0.39, 0.45 |
+| ff_cold | -2.31 | 1.75 | -0.25 | -0.23 | 0.6, 0.3 | -0.02, -0.01 | -0.02, not finished |
+| ss_cold | 1.34 | 1.30 | 1.11 | not finished | -4.8, -5.1 | not run | not run |
+
+Losses in dB, the 20 MHz range from the full set (1 MHz at bin 1 of 80, edge at 16.60 MHz) and the 5 MHz range from the full set at ss_hot and the 5m set at tt and ff_cold. The full set stopped in its 5 MHz part at tt, ff_cold and ss_cold (timestep too small at a track edge with 1 ns steps, and signoff's 30 minutes at ss_cold), which led to the bench's 0.5 ns steps and 90 minutes.
 
 The aim is met at every corner in the 5 MHz range and at ff_cold and ss_cold reset to VSSA, and missed elsewhere in the 20 MHz range: at 1 MHz reset to the rest level at every corner (1.30 to 3.48 dB), at ss_cold reset to VSSA (1.34 and 1.11 dB), and worst at ss_hot (3.17 dB at 16.60 MHz reset to VSSA, 5.85 dB reset to the rest level). The mean shift reset to VSSA fell from 51 to 80 mV to under 10 mV. The kick at OUT is hardly smaller (a 505 mV step at tt with OUT at rest), but the error at the end of the track phase with OUT at rest fell from -79 to -11 mV at tt and from -105 to -0.8 mV at ss_hot (itov_kick.sp), and the rising slew rate with 1 pF rose to 287 to 369 V/us. What is left is a loop that still overshoots after the kick (OUT 0.30 V above its level at tt, 0.68 V at ss_cold with OUT at VN plus half scale) and settles in the last nanoseconds of the track phase, so its residue depends on the corner. The three attempts are spent, so no row bounds the loss. `signoff run` leaves out a bench that no row reads (it notes the bench as not run, as no row uses it), so until a row reads the adc bench CI does not run it, and its figures come from `signoff sim`.
 
@@ -119,4 +126,4 @@ Screens against the ADC's kick that did not work, at tt unless named. The block 
 
 The adc bench itself stopped three ways before it ran at every corner. With the capacitor floating between two open switches the transient's operating point failed (gmin and source stepping) once the reset level was not 0 V, so the reset is held on until a period before the first track phase. ngspice stopped with timestep too small at clock edges of the 5 MHz range, once at a 200 ps reset edge and then at track edges, and went through each of those runs with 1 ns reset edges, a 1 GOhm leak on the capacitor and finally steps of at most 0.5 ns; 1 ns steps still failed at two corners. The full set at ss_cold needs more than signoff's 30 minutes.
 
-stab.sp's loop copies share VDDA behind the 1 Ohm source, and the probes' 1 A of AC current moves it, so the copies load one another. With each copy on its own ideal supply, the circuit before the resizing read 54.9 degrees at tt and 50.3 at ss_cold, against 57.2 and 47.7 as the bench stands, and its crossover 96 and 112 MHz against 128 and 150 MHz (schematic, block runs of a copy of the deck). The final circuit reads STAB_OWN on own supplies. The rows above are the bench as it stands.
+stab.sp's loop copies share VDDA behind the 1 Ohm source, and the probes' 1 A of AC current moves it, so the copies load one another. With each copy on its own ideal supply, the circuit before the resizing read 54.9 degrees at tt and 50.3 at ss_cold, against 57.2 and 47.7 as the bench stands, and its crossover 96 and 112 MHz against 128 and 150 MHz (schematic, block runs of a copy of the deck). The bench now gives each broken loop and the closed loop a supply of its own behind 1 Ohm, and with the final amplifier it reads 58.7, 60.6, 56.3 and 55.1 degrees at tt, ss_hot, ff_cold and ss_cold (`signoff sim signoff/hoyladder.toml stab --corner CORNER --samples 0 -j 1`, the circuit with the VINT balance devices and the cascoded rail, schematic with the extracted integ2). The rows above that name stab.sp are from the bench as it was.
