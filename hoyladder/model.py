@@ -434,11 +434,18 @@ def ripple_budget(ladder, freq):
     return budget
 
 
-def all_pole_ripple_db(a, b, points=8000):
-    """Ripple of 1 / (s^3 + a s^2 + b s + 1) as the ac bench measures it, from a thousandth of its cutoff."""
+def all_pole_ripple_db(a, b, points=8000, scale=1.0, load=(0.0, 0.0)):
+    """Ripple of 1 / (s^3 + a s^2 + b s + 1) as the ac bench measures it, from a thousandth of its cutoff.
+
+    With load (a1, a2) the lowpass, its frequencies multiplied by scale, drives 1 / (1 + a1 s + a2 s^2), in units
+    where the prototype's ripple edge is at 1 Hz.
+    """
+    a1, a2 = load
+
     def response(freq):
         s = 2j * np.pi * freq
-        return 1 / (s ** 3 + a * s ** 2 + b * s + 1)
+        x = s / scale
+        return 1 / (x ** 3 + a * x ** 2 + b * x + 1) / (1 + a1 * s + a2 * s * s)
 
     coarse = np.geomspace(1e-4, 10, points)
     fc = measure.cutoff(coarse, response(coarse))
@@ -446,21 +453,66 @@ def all_pole_ripple_db(a, b, points=8000):
     return measure.ripple(freq, response(freq), fc, start=freq[0])
 
 
-def third_order_floor():
+def third_order_floor(load=None):
     """The least ripple that any third-order all-pole lowpass gives in the ac bench's window, and its a and b.
 
-    The search starts from the 1 dB Chebyshev, whose window ends just inside its ripple edge.
+    The search starts from the 1 dB Chebyshev, whose window ends just inside its ripple edge. With load (a1, a2, with
+    the ripple edge at 1 Hz) the lowpass drives that second-order response, as the ladder drives itov's closed loop,
+    and the lowpass's frequency scale is searched as well.
     """
     from scipy.optimize import minimize
 
     numerator, denominator = _cheby1()
-    scale = denominator[3] ** (1 / 3)
-    start = np.array([denominator[1] / scale, denominator[2] / scale ** 2])
-    result = minimize(lambda x: all_pole_ripple_db(*(start * np.exp(x))), [0.0, 0.0], method="Nelder-Mead",
-                      options={"xatol": 1e-6, "fatol": 1e-7})
+    cube = denominator[3] ** (1 / 3)
+    start = np.array([denominator[1] / cube, denominator[2] / cube ** 2])
+    if load is None:
+        result = minimize(lambda x: all_pole_ripple_db(*(start * np.exp(x))), [0.0, 0.0], method="Nelder-Mead",
+                          options={"xatol": 1e-6, "fatol": 1e-7})
+        if not result.success:
+            raise ModelError(f"floor search did not converge: {result.message}")
+        return float(result.fun), *(start * np.exp(result.x))
+    a1, a2 = (float(value) for value in load)
+    if not (math.isfinite(a1) and math.isfinite(a2) and a1 >= 0 and a2 >= 0):
+        raise ModelError(f"load must be two finite coefficients of zero or more, got {load!r}")
+    # the Chebyshev's edge is at 1 rad/s, so a scale of 2 pi cube puts it at 1 Hz
+    result = minimize(lambda x: all_pole_ripple_db(*(start * np.exp(x[:2])), scale=2 * math.pi * cube * math.exp(x[2]),
+                                                   load=(a1, a2)),
+                      [0.0, 0.0, 0.0], method="Nelder-Mead", options={"xatol": 1e-6, "fatol": 1e-7, "maxiter": 4000})
     if not result.success:
         raise ModelError(f"floor search did not converge: {result.message}")
-    return float(result.fun), *(start * np.exp(result.x))
+    return float(result.fun), *(start * np.exp(result.x[:2]))
+
+
+def itov_load(ladder, band):
+    """itov's closed loop with the range's ripple edge at 1 Hz, as third_order_floor takes it."""
+    edge = RIPPLE_EDGE_HZ[band]
+    return ladder.itov.a1 * edge, ladder.itov.a2 * edge ** 2
+
+
+def element_values(ladder):
+    """The ladder's element values in the prototype's normalisation, c1 and c3 and l2 from each of its two loops.
+
+    At T of one each integrator is its capacitance C_B, its own copy (the termination) and the copies that close the
+    loops through the next integrator, the copy into a node A being scaled by that node's current gain gm_ab / G_A.
+    Only ratios set the response's shape, so the frequency scale is taken where c1 c3 equals the prototype's. An
+    equally terminated ladder gives the same l2 from both loops.
+    """
+    i1, i2, i3 = ladder.integ1, ladder.integ2, ladder.integ3
+    for integ in (i1, i2, i3):
+        for key in ("c_b", "gm_ab", "g_a"):
+            if not getattr(integ, key) > 0:
+                raise ModelError(f"{integ.name}: {key} is {getattr(integ, key)!r}, element values need it positive")
+    for integ in (i1, i3):
+        if not integ.g_own > 0:
+            raise ModelError(f"{integ.name}: no own copy, the ladder has no termination there")
+    gain = {integ.name: integ.gm_ab / integ.g_a for integ in (i1, i2, i3)}
+    end1 = i1.g_own / i1.c_b
+    end3 = i3.g_own / i3.c_b
+    loop12 = i1.copies["to2"] * gain["integ2"] * i2.copies["to1"] / (i1.c_b * i2.c_b)
+    loop23 = i2.copies["to3"] * gain["integ3"] * i3.copies["to2"] / (i2.c_b * i3.c_b)
+    omega = math.sqrt(G_VALUES[0] * G_VALUES[2] * end1 * end3)
+    return {"c1": omega / end1, "l2 from loop 1-2": omega * end1 / loop12, "l2 from loop 2-3": omega * end3 / loop23,
+            "c3": omega / end3}
 
 
 def _cheby1():
@@ -540,8 +592,13 @@ def main(argv=None):
             with open(path) as handle:
                 text = handle.read()
             for band in ("20m", "5m"):
-                budget = ripple_budget(read_ladder(text, band), BENCH_SWEEP)
+                ladder = read_ladder(text, band)
+                budget = ripple_budget(ladder, BENCH_SWEEP)
                 print(f"{band} " + " ".join(f"{budget[term]:.3f}" for term in terms) + f"  {path}")
+                elements = ", ".join(f"{name} {value:.4f}" for name, value in element_values(ladder).items())
+                floor = third_order_floor(itov_load(ladder, band))[0]
+                print(f"{band} element values {elements}; least ripple of a third-order lowpass into this itov "
+                      f"{floor:.3f} dB")
         except (OSError, ModelError, measure.MeasurementError) as error:
             print(f"{path}: {error}", file=sys.stderr)
             return 1

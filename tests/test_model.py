@@ -351,3 +351,58 @@ def test_no_third_order_all_pole_lowpass_does_much_better_than_one_db():
     assert 0.98 < floor < 1.0
     for da, db in ((0.02, 0), (-0.02, 0), (0, 0.02), (0, -0.02)):
         assert model.all_pole_ripple_db(a * (1 + da), b * (1 + db)) > floor
+
+
+def test_element_values_of_the_ideal_ladder_are_the_prototype():
+    elements = model.element_values(model.ideal(f_edge=18.26e6))
+    assert elements == pytest.approx({"c1": 2.0236, "l2 from loop 1-2": 0.9941, "l2 from loop 2-3": 0.9941, "c3": 2.0236})
+
+
+def test_element_values_follow_each_error():
+    wide = model.ideal()
+    wide.integ2.c_b *= 1.03
+    elements = model.element_values(wide)
+    assert elements["l2 from loop 1-2"] == pytest.approx(1.03 * 0.9941)
+    assert elements["l2 from loop 2-3"] == pytest.approx(1.03 * 0.9941)
+    assert elements["c1"] == pytest.approx(2.0236)
+
+    # a weak mirror at node A lengthens only the loop that enters there, and a strong termination only its own end
+    for number, longer in ((2, "l2 from loop 1-2"), (3, "l2 from loop 2-3")):
+        weak = model.ideal()
+        getattr(weak, f"integ{number}").gm_ab = 0.98
+        elements = model.element_values(weak)
+        other = ({"l2 from loop 1-2", "l2 from loop 2-3"} - {longer}).pop()
+        assert elements[longer] == pytest.approx(0.9941 / 0.98)
+        assert elements[other] == pytest.approx(0.9941)
+    for number, larger in ((1, "c3"), (3, "c1")):
+        strong = model.ideal()
+        getattr(strong, f"integ{number}").g_own = 1.032
+        elements = model.element_values(strong)
+        assert elements[larger] > 2.0236 * 1.015
+        assert elements[larger] * elements[({"c1", "c3"} - {larger}).pop()] == pytest.approx(2.0236 ** 2)
+
+
+def test_element_values_need_a_working_ladder():
+    for number, key in ((1, "g_own"), (3, "g_own"), (2, "c_b"), (3, "g_a")):
+        broken = model.ideal()
+        setattr(getattr(broken, f"integ{number}"), key, 0.0)
+        with pytest.raises(model.ModelError):
+            model.element_values(broken)
+
+
+def test_itov_load_is_taken_at_the_ripple_edge():
+    ladder = model.ideal()
+    ladder.itov = model.Itov(-5588.4, 1e-9, 2e-18)
+    assert model.itov_load(ladder, "20m") == pytest.approx((0.01826, 2e-18 * 18.26e6 ** 2))
+    assert model.itov_load(ladder, "5m") == pytest.approx((0.00457, 2e-18 * 4.57e6 ** 2))
+
+
+def test_a_slow_output_stage_raises_the_floor():
+    floor = model.third_order_floor()[0]
+    assert model.third_order_floor((0.0, 0.0))[0] == pytest.approx(floor, abs=1e-3)
+    # itov's closed loop as the model bench fits it at tt in the 20 MHz range
+    loaded = model.third_order_floor((0.0344, 0.0008))[0]
+    assert floor + 0.003 < loaded < floor + 0.01
+    for load in ((-0.01, 0.0), (0.03, float("nan"))):
+        with pytest.raises(model.ModelError):
+            model.third_order_floor(load)
