@@ -2,9 +2,9 @@
 
 A full-scale tone (0.5 V peak differential at the input, 90 uA peak of Is at tt) at 0.93 of the ripple edge, 16.98 MHz in the 20 MHz range and 4.25 MHz in the 5 MHz range, is the hardest signal for the ladder's class-AB branches. The noise bench prints its THD at OUT as thd_fs_edge_20m_dbc and thd_fs_edge_5m_dbc. The aim is -40 dBc at every corner in both ranges.
 
-The integrators' PMOS devices take their current from VINT, and their NMOS devices return it to VSSA. A signal current passed from a push-pull copy into the complementary diode of the next node leaves the VINT current unchanged, because the copy's PMOS half sources what the diode's PMOS half gives up. The two ends of the ladder are not balanced in this way. vtoi, which runs from VDDA, drives A1, so the PMOS half of integ1's A pair gives up half of Is, and integ3's output copy sources half of the current into S, which itov returns to VDDA. At the band edge the two halves no longer cancel, and the difference flows through the rail follower's output impedance. Each of integ1 and integ3 therefore has an NMOS device from VINT (XMBAL) with its gate on the node whose PMOS half is unbalanced, which draws the same signal current from VINT. XMBAL in integ1 repeats the NMOS half of the A pair (5 a units, 41 uA at tt), and XMBAL in integ3 the NMOS half of the output copy (14 b units, 56 uA at tt). Both only add gate capacitance to A1 and B3, and integ3's cpar holds the 77 fF at B3.
+The integrators' PMOS devices take their current from VINT, and their NMOS devices return it to VSSA. A signal current passed from a push-pull copy into the complementary diode of the next node leaves the VINT current unchanged, because the copy's PMOS half sources what the diode's PMOS half gives up. The two ends of the ladder are not balanced in this way. vtoi, which runs from VDDA, drives A1, so the PMOS half of integ1's A pair gives up half of Is, and integ3's output copy sources half of the current into S, which itov returns to VDDA. At the band edge the two halves no longer cancel, and the difference flows through the rail follower's output impedance. Each of integ1 and integ3 therefore has an NMOS device from VINT (XMBAL) with its gate on the node whose PMOS half is unbalanced, which draws the same signal current from VINT. XMBAL in integ1 repeats the NMOS half of the A pair (5 a units, 41 uA at tt), and XMBAL in integ3 the NMOS half of the output copy (15 b units, 60 uA at tt). Both only add gate capacitance to A1 and B3, and integ3's cpar holds the 83 fF at B3.
 
-The ladder's own second harmonic comes mostly from the swing of node B3, so node B of integ3 works at 1.4 times the admittance of the other nodes. Its copies, XMBAL and bank are 1.4 times those of the first design, which lowers the swing of B3 for the same currents into B2 and S (attempt 2 below).
+The ladder's own second harmonic comes mostly from the swing of node B3, so node B of integ3 works at 1.5 times the admittance of the other nodes. Its copies, XMBAL and bank are 1.5 times those of the first design, which lowers the swing of B3 for the same currents into B2 and S (attempts 2 and 3 below).
 
 ## Measurements before any change
 
