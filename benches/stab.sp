@@ -3,7 +3,7 @@ itov amplifier loop stability
 * amplifier with itov's own feedback network and integ3 on s,
 * and a voltage probe and a current probe between s and the amplifier's inm
 * fingers of integ3's Xout, held equal by tests/test_benches.py
-.param copy_fingers=10
+.param copy_fingers=15
 
 .subckt stab_loop vdda vint vn out s vinj=0 iinj=0
 IIB vdda ib dc 10u
@@ -63,11 +63,11 @@ IS 0 scl dc 0 ac 1
 .control
 op
 * the drawn integ2's copies at B1 (10 fingers) and A3 (18 fingers) have no device names, so they are
-* counted as integ3's 10-finger copy into B2, scaled by finger count
+* counted as integ3's 15-finger copy into B2, scaled by finger count
 
 * integ1: B1 has its own copy and integ2's copy; vtoi's cascoded output at A1 is left out
 let ga = @n.xdut.xi1.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi1.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi1.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm8.nsg13_hv_pmos[gds]
-let gb = @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi1.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm4.nsg13_hv_pmos[gds] + @n.xdut.xi1.xown.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi1.xown.xmp.nsg13_hv_pmos[gds] + @n.xdut.xi3.xto2.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xto2.xmp.nsg13_hv_pmos[gds]
+let gb = @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi1.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi1.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi1.xcore.xm4.nsg13_hv_pmos[gds] + @n.xdut.xi1.xown.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi1.xown.xmp.nsg13_hv_pmos[gds] + (10/15)*(@n.xdut.xi3.xto2.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xto2.xmp.nsg13_hv_pmos[gds])
 let gm_ab = @n.xdut.xi1.xcore.xm3.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm4.nsg13_hv_pmos[gm]
 let gm_ba = @n.xdut.xi1.xcore.xm7.nsg13_hv_nmos[gm] + @n.xdut.xi1.xcore.xm8.nsg13_hv_pmos[gm]
 let t1 = gm_ab/ga*gm_ba/gb
@@ -78,7 +78,7 @@ let fbshare1 = gm_ba/gscale
 * integ2 is drawn, and its extracted netlist has no device names: benches/integ2.sp prints its loss
 
 * integ3: A3 has integ2's copy, B3 its own copy
-let ga = @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi3.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm8.nsg13_hv_pmos[gds] + 1.8*(@n.xdut.xi3.xto2.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xto2.xmp.nsg13_hv_pmos[gds])
+let ga = @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gm] + @n.xdut.xi3.xcore.xm1.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm2.nsg13_hv_pmos[gds] + @n.xdut.xi3.xcore.xm7.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm8.nsg13_hv_pmos[gds] + (18/15)*(@n.xdut.xi3.xto2.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xto2.xmp.nsg13_hv_pmos[gds])
 let gb = @n.xdut.xi3.xcore.xm5.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm6.nsg13_hv_pmos[gm] + @n.xdut.xi3.xcore.xm5.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm6.nsg13_hv_pmos[gds] + @n.xdut.xi3.xcore.xm3.nsg13_hv_nmos[gds] + @n.xdut.xi3.xcore.xm4.nsg13_hv_pmos[gds] + @n.xdut.xi3.xown.xmn.nsg13_hv_nmos[gds] + @n.xdut.xi3.xown.xmp.nsg13_hv_pmos[gds]
 let gm_ab = @n.xdut.xi3.xcore.xm3.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm4.nsg13_hv_pmos[gm]
 let gm_ba = @n.xdut.xi3.xcore.xm7.nsg13_hv_nmos[gm] + @n.xdut.xi3.xcore.xm8.nsg13_hv_pmos[gm]

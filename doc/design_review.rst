@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had no part in it. Each fault below was worked
 through a concrete case, and the plan was changed before any circuit was drawn. Cases R1 to R9 come from the
-first review, C1 to C5 from a second reading of the plan, and D1 to D6 from a review of the revised
-operating point that the first circuit's figures led to. The last column names the bench or run in this
+first review, C1 to C5 from a second reading of the plan, D1 to D6 from a review of the revised
+operating point that the first circuit's figures led to, and E1 to E4 from a review of the work beyond the
+specification (the sampling load, the drawn integ1 and integ3, and hoyladder_fd). The last column names the bench or run in this
 project that covers the case. A case marked open is also listed in ``signoff/pending``.
 
 .. list-table::
@@ -152,3 +153,44 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
      - ``startup`` prints OUT's quiescent level (``out_q_v``) in every sample of ``startup_mm``. ``thd`` runs
        a full-scale 1 MHz tone in every sample of ``thd_mm`` and fails the die when that tone is compressed by
        more than 0.5 dB or its THD is above -30 dBc.
+   * - E1
+     - Halving hoyladder's finger counts for each half of hoyladder_fd gives whole counts only in integ2, and a
+       narrower finger beside full-width copies brings the width dependence of sg13_hv into the mirrors (a 10 %
+       error of integ3's own copy moves ripple by 0.08 to 0.18 dB and the gain by about 0.4 dB).
+     - Serious
+     - Open: no finger width is to be mixed inside a mirror, and the halves keep hoyladder's a and b units with
+       whole counts. hoyladder_fd is not built yet, so the case stands in ``signoff/pending`` (key
+       ``review_E1``).
+     - To come: ``stab`` prints T of every half; rows ``ripple_20m``, ``func`` and the mismatch rows of
+       hoyladder_fd.
+   * - E2
+     - itov_fd at 170 uA leaves each output about 40 uA idle and 90 uA peak while it drives 1 pF at 0.5 V
+       peak, near compression at the 20 MHz band edge, and a sampling capacitor that kicks both outputs lands
+       on the common-mode loop.
+     - Serious
+     - Open: each output stage is to be sized as itov's, with the common-mode loop close to the differential
+       loop. hoyladder_fd is not built yet, so the case stands in ``signoff/pending`` (key ``review_E2``).
+     - To come: ``power``, ``stab`` (``tia_pm`` and ``cmfb_pm`` with the ADC capacitors), ``noise`` and
+       ``adc`` on a differential sampling load.
+   * - E3
+     - CI time roughly doubles with hoyladder_fd and the extracted integ1 and integ3: 300 to 370 CPU minutes
+       is over CI's 120 minutes on a 2-core machine.
+     - Serious
+     - A budget of about 100 CPU minutes for hoyladder. The trim bench predicts each range's code from one
+       run at code 16 and the bank's known unit, then checks that code and its neighbour on the fraction's
+       side (``hoyladder/trim.py``, unit tests in ``tests/test_trim.py``); one deck holds the four
+       supply and temperature conditions of the held code; ngspice skips its slow operating-point iteration
+       (``noopiter``, same operating point); the function bench steps at 5 ns. The trim bench took 23.1 CPU
+       minutes and hoyladder's benches 102 in the ``.ci/run`` at 5ac4ab5; the README's table gives both
+       after the change, and the new ``adc`` bench beside them.
+     - The README's table of CPU minutes per bench (``python3 -m hoyladder.cputime``) and ``.ci/run``'s
+       wall time, from the whole run that the README names.
+   * - E4
+     - Scaled from the drawn integ2, the three integrators and the rail's capacitors take about 0.4 mm2 for
+       hoyladder and 0.5 mm2 for hoyladder_fd, over the plan's 0.35 mm2.
+     - Serious against the area aim; no row fails
+     - Open: area aims of about 0.40 mm2 and 0.50 mm2, each block held to its share as it is drawn, one
+       RANGEH gate filter for every bank. integ1 and integ3 are not drawn yet, so the case stands in
+       ``signoff/pending`` (key ``review_E4``).
+     - To come: ``make gds`` prints each cell's area (integ2 today: 0.117 mm2); the README lists them
+       against the aims.

@@ -11,7 +11,7 @@ bias -> IB -> rail -> VINT (integrators), VN (itov reference)
 DVDD pins EN, RANGE, TRIM[4:0] -> lshift -> ENH, RANGEH, TRIMH[4:0] at VDDA level
 ```
 
-Full scale is 90 uA peak of signal current at the summing node S, which itov turns into 0.5 V peak at OUT through 5.6 kOhm. The ladder is node-scaled: node B of integ1 works at the scale of the input current Is, integ2's at twice it and integ3's at 1.8 times, and each integrator's capacitor follows from its own copy's gm (C = g Gm / wc). Every device whose gate sits on a node B repeats one long unit finger (b, 1.75/1.2 um NMOS and 4.2/0.8 um PMOS) at gm/ID 8, so copy ratios are finger counts. The B diode and feedback pairs, which only hold node B and cancel its conductance, are one or two units against copies of six to eighteen, and the node-A devices repeat a short unit (a) so that the node-A pole stays near 0.8 GHz (0.76 GHz in integ1 at tt, from the model's block runs). Each integrating capacitor is a bank between node B and the rails with 0.44 of its value returned to VINT, behind a small rppd resistor whose zero (0.2 ns) offsets the node-A pole. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch. integ2 is drawn and every whole-filter row is taken with its extracted netlist.
+Full scale is 90 uA peak of signal current at the summing node S, which itov turns into 0.5 V peak at OUT through 5.6 kOhm. The ladder is node-scaled: node B of integ1 works at the scale of the input current Is, integ2's at twice it and integ3's at 1.8 times, and each integrator's capacitor follows from its own copy's gm (C = g Gm / wc). Every device whose gate sits on a node B repeats one long unit finger (b, 1.75/1.2 um NMOS and 4.2/0.8 um PMOS) at gm/ID 8, so copy ratios are finger counts. The B diode and feedback pairs, which only hold node B and cancel its conductance, are one or two units against copies of six to eighteen, and the node-A devices repeat a short unit (a) so that the node-A pole stays near 0.8 GHz (0.76 GHz in integ1 at tt, from the model's block runs). Each integrating capacitor is a bank between node B and the rails with 0.44 of its value returned to VINT, behind a series resistance whose zero offsets the node-A pole and the copies' delays: a small rppd resistor (0.2 ns) in integ2, and in integ1 and integ3 an rppd part (0.1 ns) in series with an NMOS in triode (0.28 ns at tt) whose resistance grows with temperature and in the slow corner as those delays do (doc/notes/ripple.md). Node B of integ3 works at 1.5 times the admittance of the unscaled node, which lowers its swing at full scale (doc/notes/linearity.md), and integ1 and integ3 each have an NMOS device from VINT that returns the signal current that the unbalanced ends of the ladder draw from VINT. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch. integ2 is drawn and every whole-filter row is taken with its extracted netlist.
 
 ## Results
 
@@ -96,17 +96,17 @@ The passband gain is 0 dB nominal (-0.49 dB at tt in func, at code 16) and OUT s
 | block | file | function | VDDA current at tt |
 |---|---|---|---|
 | bias | cells/bias.spice | constant-gm reference with start-up, rppd in series with rhigh, three 10 uA outputs | 86 uA |
-| rail | cells/rail.spice | replica integrator branch in a loop that sets the follower gate, NMOS follower supplying VINT, and VN | 91 uA, and the integrators' 639 uA through its follower |
+| rail | cells/rail.spice | replica integrator branch in a loop that sets the follower gate, cascoded NMOS followers supplying VINT behind a filtered gate, and VN | 90 uA, and the integrators' 771 uA through its followers |
 | lshift | cells/lshift.spice | DVDD to VDDA level shifter, output 0 without DVDD | none static |
 | vtoi | cells/vtoi.spice | one tail into a split rppd degeneration, push-pull current output into integ1 | 241 uA |
 | integ | cells/integ.spice | complementary self-biased integrator core | in its integrator |
 | icopy | cells/icopy.spice | output copy of a core current, ratio set by finger count | in its integrator |
 | capbank, capbank_core | cells/capbank.spice, cells/capbank_core.spice | trimmed capacitor bank with its RANGE copies; capbank adds the estimated wire loads | none |
-| integ1, integ2, integ3 | cells/integ1.spice and so on | core, copies and bank of each ladder integrator; integ2 drawn by layout/integ2.py | 160, 225 and 253 uA |
-| tia_amp, itov_fb, itov | cells/tia_amp.spice, cells/itov_fb.spice, cells/itov.spice | class-AB transimpedance output stage, its rppd and cap_cmim feedback network | 137 uA |
-| hoyladder | cells/hoyladder.spice | top-level wiring | 1195 uA in all, 3.94 mW |
+| integ1, integ2, integ3 | cells/integ1.spice and so on | core, copies and bank of each ladder integrator; integ2 drawn by layout/integ2.py | 196, 215 and 360 uA from VINT |
+| tia_amp, itov_fb, itov | cells/tia_amp.spice, cells/itov_fb.spice, cells/itov.spice | class-AB transimpedance output stage (100 uA idle output), its rppd and cap_cmim feedback network | 257 uA |
+| hoyladder | cells/hoyladder.spice | top-level wiring | 1447 uA in all, 4.77 mW |
 
-The currents come from an operating point of the whole filter at tt, code 16 (doc/notes/noise.md). Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
+The currents are the mean current into each block's VDDA pin, and into each integrator's VINT pin, over the last 2 us of the power bench at tt, code 16, read in a scratch copy of the filter with a 0 V source in each of those pins (schematic with the extracted integ2); the rail's line is its VDDA current less the integrators' VINT currents, and lshift draws 1 uA. Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
 
 ## Model
 
@@ -138,6 +138,7 @@ Two commands do all the set-up on a fresh machine (the Python packages in requir
 | `make gmid` | regenerates the gm/ID tables in gmid/ |
 | `make crossings` | runs the crossing corners of benches/crossings.toml (doc/crossings.md) |
 | `make model-mismatch` | runs the model's block runs in 8 mismatch samples (doc/notes/model.md) |
+| `make adc ADC_CORNER=tt ADC_SET=full` | loads OUT with a sampling ADC input (kit MOS track switch, 1 pF cap_cmim, reset while converting) and prints the SNDR lost against the static 1 pF for every tone, reset case and range at one corner; CI runs the 20 MHz edge tone reset to VSSA alone (doc/notes/itov.md) |
 | `make tone` | runs full-scale tones through the ladder model in the time domain and writes build/tone_spectrum.png (doc/tone.md); `make tone-plot` refreshes doc/tone_spectrum.png |
 
 The result tables of this README and of doc/datasheet.md are written by `python3 -m hoyladder.tables --run NAME` from build/signoff/hoyladder/spec/values.csv of a whole run.

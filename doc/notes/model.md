@@ -66,9 +66,11 @@ The model agrees within 0.07 dB. In the 20 MHz range it lies 0.5 to 0.7 % above 
 
 The noise deck's operating point prints about 128 warnings that the voltage across the bank's series resistor XRZ in integ1 and integ3 is greater than its vmax, which the AC deck does not print. The two decks' operating points agree within 1 nV, so the warnings were not followed further. The noise runs take 8 to 9 s in each range. The bench took 85 to 98 s at tt over three runs, against 70 s without them, and 93 s at ss_hot.
 
-## The fault that moves the model
+## The faults that move the model
 
-tests/faults/integ1_own_copy.patch gives integ1's own copy, the source termination, five fingers instead of six. In a scratch run of the patched copy at ss_hot the transistors' 20 MHz ripple rose from 1.255 to 1.615 dB (ripple_20m is missed, 1.5 dB), and the model's from 1.335 to 1.725 dB, its passband gain from -0.47 to +0.29 dB; model_fc_20m stayed met (0.15 %), as a model that follows its block runs should. It is the [[fault]] integ1_own_copy of signoff/hoyladder.toml, caught by spec:ripple_20m.
+tests/faults/integ1_own_copy.patch gives integ1's own copy, the source termination, five fingers instead of six. On the first circuit, in a scratch run of the patched copy at ss_hot, the transistors' 20 MHz ripple rose from 1.255 to 1.615 dB (ripple_20m is missed, 1.5 dB), and the model's from 1.335 to 1.725 dB, its passband gain from -0.47 to +0.29 dB; model_fc_20m stayed met (0.15 %), as a model that follows its block runs should. The ripple work of doc/notes/ripple.md lowered the 20 MHz ripple to 1.01 to 1.05 dB, and the same slip no longer fails a row. Scratch runs of the patched copy on the circuit after attempt 3 of ripple, schematic with the extracted integ2: `signoff sim signoff/hoyladder.toml ac --corner ss_hot --samples 0 -j 1` gives 1.339 dB (20 MHz) and 1.335 dB (5 MHz); `... ac --corner tt --samples 8 -j 1` gives 1.363 dB nominal, and 1.296 to 1.502 dB over the 8 mismatch samples, so ripple_20m_mm is missed by 0.002 dB in sample 7 alone; the model bench at tt reads the model's ripple at 1.516 dB against the transistors' 1.363 dB and its gain at +0.156 dB. The [[fault]] integ1_own_copy of signoff/hoyladder.toml still names spec:ripple_20m, fails its check, and stands in signoff/pending as a listed miss. A catch by 0.002 dB in one mismatch sample is not taken as its check.
+
+tests/faults/integ3_own_copy.patch is the slip that attempt 2 and 3 of doc/notes/linearity.md invited: node B of integ3 scaled 1.5 times while its own copy, the load termination, keeps the nine fingers of the unscaled node. In scratch runs of the patched copy, the ac bench at ss_hot gives 1.894 dB (20 MHz, ripple_20m missed) and 1.841 dB (5 MHz), and the model bench at tt moves the model's 20 MHz ripple from 1.170 to 2.079 dB, its passband gain from -0.590 to +1.168 dB and its output noise from 430 to 477 uV, while model_fc_20m stays met (0.010 %). It is the [[fault]] integ3_own_copy, caught by spec:ripple_20m.
 
 ## Mismatch
 

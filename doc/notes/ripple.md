@@ -167,4 +167,4 @@ Schematic with the extracted integ2, `signoff sim signoff/hoyladder.toml BENCH -
 | tia_pm (deg) | | | | 49.12 |
 | startup (us) | | 3.01 | | |
 
-With 8 mismatch samples at tt (`--samples 8`), ripple_20m_mm runs from 1.034 to 1.157 dB and ripple_5m_mm from 1.002 to 1.118 dB. The passband gain is 0.18 dB lower than after attempt 1, because integ3's own copy is 3.7 % strong (doc/notes/linearity.md). The figures of the whole filter after the merge with itov's output stage are in the README's results table.
+With 8 mismatch samples at tt (`--samples 8`), ripple_20m_mm runs from 1.034 to 1.157 dB and ripple_5m_mm from 1.002 to 1.118 dB. The stability bench of that table still modelled integ3's output copy on S at 10 fingers; benches/stab.sp now takes 15, as tests/test_benches.py requires, and after the merge with itov's output stage it reads 53.20 deg at ss_cold (`signoff sim signoff/hoyladder.toml stab --corner ss_cold --samples 0 -j 1`). The ac bench after the merge reads 1.032, 1.024, 1.007 and 1.053 dB in the 20 MHz range and 1.012, 1.018, 0.996 and 1.007 dB in the 5 MHz range (tt, ss_hot, ff_cold, ss_cold). The passband gain is 0.18 dB lower than after attempt 1, because integ3's own copy is 3.7 % strong (doc/notes/linearity.md). The figures of the whole filter after the merge with itov's output stage are in the README's results table.
