@@ -96,7 +96,7 @@ Attempt 3 is attempt 2 with 550 fF of compensation, which brings ss_cold to 54.7
 
 Losses in dB, the 20 MHz range from the full set (1 MHz at bin 1 of 80, edge at 16.60 MHz) and the 5 MHz range from the full set at ss_hot and the 5m set at tt and ff_cold. The full set stopped in its 5 MHz part at tt, ff_cold and ss_cold (timestep too small at a track edge with 1 ns steps, and signoff's 30 minutes at ss_cold), which led to the bench's 0.5 ns steps and 90 minutes.
 
-The aim is met at every corner in the 5 MHz range and at ff_cold and ss_cold reset to VSSA, and missed elsewhere in the 20 MHz range: at 1 MHz reset to the rest level at every corner (1.30 to 3.48 dB), at ss_cold reset to VSSA (1.34 and 1.11 dB), and worst at ss_hot (3.17 dB at 16.60 MHz reset to VSSA, 5.85 dB reset to the rest level). The mean shift reset to VSSA fell from 51 to 80 mV to under 10 mV. The kick at OUT is hardly smaller (a 505 mV step at tt with OUT at rest), but the error at the end of the track phase with OUT at rest fell from -79 to -11 mV at tt and from -105 to -0.8 mV at ss_hot (itov_kick.sp), and the rising slew rate with 1 pF rose to 287 to 369 V/us. What is left is a loop that still overshoots after the kick (OUT 0.30 V above its level at tt, 0.68 V at ss_cold with OUT at VN plus half scale) and settles in the last nanoseconds of the track phase, so its residue depends on the corner. The three attempts are spent, so no row bounds the loss. `signoff run` leaves out a bench that no row reads (it notes the bench as not run, as no row uses it), so until a row reads the adc bench CI does not run it, and its figures come from `signoff sim`.
+The aim is met at every corner in the 5 MHz range and at ff_cold and ss_cold reset to VSSA, and missed elsewhere in the 20 MHz range: at 1 MHz reset to the rest level at every corner (1.30 to 3.48 dB), at ss_cold reset to VSSA (1.34 and 1.11 dB), and worst at ss_hot (3.17 dB at 16.60 MHz reset to VSSA, 5.85 dB reset to the rest level). The mean shift reset to VSSA fell from 51 to 80 mV to under 10 mV. The kick at OUT is hardly smaller (a 505 mV step at tt with OUT at rest), but the error at the end of the track phase with OUT at rest fell from -79 to -11 mV at tt and from -105 to -0.8 mV at ss_hot (itov_kick.sp), and the rising slew rate with 1 pF rose to 287 to 369 V/us. What is left is a loop that still overshoots after the kick (OUT 0.30 V above its level at tt, 0.68 V at ss_cold with OUT at VN plus half scale) and settles in the last nanoseconds of the track phase, so its residue depends on the corner. The three attempts are spent, so no row bounds the loss. `signoff run` leaves out a bench that no row reads (it notes the bench as not run, as no row uses it), so the project's own stretch row adc_loss_stretch of signoff/hoyladder.toml (at most 1 dB, gating nothing) reads the CI set's loss at every corner, and CI prints it. The aim stands in signoff/pending (adc_sndr_loss) with its best figures.
 
 The CI set (ADC_SET=ci) took 138, 120, 142 and 262 CPU seconds at tt, ss_hot, ff_cold and ss_cold (user time of `signoff sim` with its ngspice runs, the trim search included), 663 s in all, and gave a loss of -0.50, 3.35, -0.23 and 1.14 dB. The 29-sample record used at first took 135, 118, 175 and 358 s (786 s). The full set took 868, 1080 and 1401 s at tt, ss_hot and ff_cold, and did not finish within signoff's 30 minutes at ss_cold, so the bench now has 90.
 
