@@ -18,61 +18,65 @@ Full scale is 90 uA peak of signal current at the summing node S, which itov tur
 The table lists every row of signoff/hoyladder.toml. Each whole-filter figure is simulated with the extracted integ2 and every other block as its schematic (kit junction areas and estimated wire loads); signoff's own tables call these runs schematic. Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models, each trimmed as a die is. Stretch rows gate nothing. The model rows compare hoyladder/model.py, fitted from block runs at the same corner, with the transistors (doc/notes/model.md).
 
 <!-- results table, written by python3 -m hoyladder.tables from signoff's spec/values.csv -->
-From the `.ci/run` of 2026-12-23 on a clean clone at commit 5ac4ab5 (8 cores, 1034 s, SIGNOFF PASS for hoyladder and integ2).
+From the `.ci/run` of 2026-12-24 on a clean clone at commit d6852a9 (8 cores, 817 s, SIGNOFF OPEN for hoyladder with the fault integ1_own_copy on the pending list, SIGNOFF PASS for integ2).
 
-| row | limit | unit | worst | at | least | greatest | status |
-|---|---|---|---|---|---|---|---|
-| func_tt | -1 to 1 | dB | -0.4936 | tt | -0.4936 | -0.4936 | met |
-| func | -1 to 1 | dB | -0.5323 | ss_hot | -0.5323 | -0.4419 | met |
-| ripple_20m | at most 1.5 | dB | 1.255 | ss_hot | 1.023 | 1.255 | met |
-| ripple_5m | at most 1.5 | dB | 1.062 | ff_cold | 1.019 | 1.062 | met |
-| ripple_20m_mm | at most 1.5 | dB | 1.226 | tt sample 4 | 1.062 | 1.226 | met |
-| ripple_5m_mm | at most 1.5 | dB | 1.07 | tt sample 3 | 1.01 | 1.07 | met |
-| ripple_20m_stretch | at most 1 | dB | 1.255 | ss_hot | 1.023 | 1.255 | stretch missed |
-| ripple_5m_stretch | at most 1 | dB | 1.062 | ff_cold | 1.019 | 1.062 | stretch missed |
-| fc_20m | at most 5 | % | 1.031 | ss_hot | 0.33 | 1.031 | met |
-| fc_5m | at most 5 | % | 2.236 | ss_hot | 0.8924 | 2.236 | met |
-| fc_20m_mm | at most 5 | % | 3.465 | tt sample 4 | 0.5602 | 3.465 | met |
-| fc_5m_mm | at most 5 | % | 3.096 | tt sample 5 | 0.8663 | 3.096 | met |
-| span_20m | at least 30 | % | 33.25 | ff_cold | 33.25 | 33.97 | met |
-| span_5m | at least 30 | % | 35.1 | ff_cold | 35.1 | 35.66 | met |
-| untrimmed_20m | none | % | -18.6 | ss_hot | -18.6 | 18.09 | reported |
-| untrimmed_5m | none | % | 19.95 | ff_cold | -18.02 | 19.95 | reported |
-| atten_20m | at least 30 | dB | 35.37 | ss_hot | 35.37 | 36.27 | met |
-| atten_5m | at least 30 | dB | 36.18 | ss_hot | 36.18 | 37.74 | met |
-| psrr_20m | at least 30 | dB | 38.44 | ss_hot | 38.44 | 42.46 | met |
-| psrr_5m | at least 30 | dB | 35.77 | ss_hot | 35.77 | 38.39 | met |
-| psrr_20m_mm | at least 30 | dB | 39.53 | tt sample 8 | 39.53 | 42.14 | met |
-| psrr_20m_stretch | at least 40 | dB | 38.44 | ss_hot | 38.44 | 42.46 | stretch missed |
-| psrr_5m_stretch | at least 40 | dB | 35.77 | ss_hot | 35.77 | 38.39 | stretch missed |
-| thd | at most -40 | dBc | -49 | ss_cold | -51.53 | -49 | met |
-| thd_mm | at most -40 | dBc | -50.09 | tt sample 4 | -55.2 | -50.09 | met |
-| dr_20m | at least 54 | dB | 57.06 | ss_hot | 57.06 | 59.35 | met |
-| dr_5m | at least 54 | dB | 61.27 | ss_hot | 61.27 | 63.11 | met |
-| power | at most 5 | mW | 3.943 | tt | 3.943 | 3.943 | met |
-| tia_pm | at least 45 | deg | 47.75 | ss_cold | 47.75 | 64.46 | met |
-| startup | at most 10 | us | 1.498 | ss_hot | 1.07 | 1.498 | met |
-| startup_mm | at most 10 | us | 1.358 | tt sample 5 | 1.2 | 1.358 | met |
-| model_fc_20m | at most 3 | % | 0.3235 | ss_cold | 0.00952 | 0.3235 | met |
-| model_fc_5m | at most 3 | % | 0.7787 | ss_hot | 0.08269 | 0.7787 | met |
-| tia_pm_mm | at least 45 | deg | 55.28 | tt sample 4 | 55.28 | 58.6 | met |
+| row | limit | unit | worst | margin | at | least | greatest | status |
+|---|---|---|---|---|---|---|---|---|
+| func_tt | -1 to 1 | dB | -0.67 | 0.33 | tt | -0.67 | -0.67 | met |
+| func | -1 to 1 | dB | -0.7127 | 0.2873 | ss_hot | -0.7127 | -0.6192 | met |
+| ripple_20m | at most 1.5 | dB | 1.053 | 0.4471 | ss_cold | 1.007 | 1.053 | met |
+| ripple_5m | at most 1.5 | dB | 1.018 | 0.4824 | ss_hot | 0.9963 | 1.018 | met |
+| ripple_20m_mm | at most 1.5 | dB | 1.142 | 0.3585 | tt sample 7 | 1.021 | 1.142 | met |
+| ripple_5m_mm | at most 1.5 | dB | 1.117 | 0.3835 | tt sample 7 | 1.001 | 1.117 | met |
+| ripple_20m_stretch | at most 1 | dB | 1.053 | -0.05289 | ss_cold | 1.007 | 1.053 | stretch missed |
+| ripple_5m_stretch | at most 1 | dB | 1.018 | -0.01765 | ss_hot | 0.9963 | 1.018 | stretch missed |
+| fc_20m | at most 5 | % | 1.663 | 3.337 | ff_cold | 0.6778 | 1.663 | met |
+| fc_5m | at most 5 | % | 2.442 | 2.558 | ss_hot | 0.3147 | 2.442 | met |
+| fc_20m_mm | at most 5 | % | 2.529 | 2.471 | tt sample 5 | 0.8426 | 2.529 | met |
+| fc_5m_mm | at most 5 | % | 2.686 | 2.314 | tt sample 5 | 0.6349 | 2.686 | met |
+| span_20m | at least 30 | % | 32.46 | 2.463 | ff_cold | 32.46 | 33.22 | met |
+| span_5m | at least 30 | % | 34.28 | 4.285 | ff_cold | 34.28 | 34.78 | met |
+| untrimmed_20m | none | % | -24.97 |  | ss_hot | -24.97 | 10.16 | reported |
+| untrimmed_5m | none | % | -22.43 |  | ss_hot | -22.43 | 13.7 | reported |
+| atten_20m | at least 30 | dB | 35.42 | 5.422 | ss_cold | 35.42 | 35.89 | met |
+| atten_5m | at least 30 | dB | 36.34 | 6.339 | tt | 36.34 | 36.98 | met |
+| psrr_20m | at least 30 | dB | 50.27 | 20.27 | ss_cold | 50.27 | 52.52 | met |
+| psrr_5m | at least 30 | dB | 43.68 | 13.68 | ss_cold | 43.68 | 45.73 | met |
+| psrr_20m_mm | at least 30 | dB | 48.28 | 18.28 | tt sample 1 | 48.28 | 56.39 | met |
+| psrr_20m_stretch | at least 40 | dB | 50.27 | 10.27 | ss_cold | 50.27 | 52.52 | stretch met |
+| psrr_5m_stretch | at least 40 | dB | 43.68 | 3.683 | ss_cold | 43.68 | 45.73 | stretch met |
+| thd | at most -40 | dBc | -49.37 | 9.37 | ss_cold | -51.31 | -49.37 | met |
+| thd_mm | at most -40 | dBc | -45.92 | 5.922 | tt sample 5 | -52.03 | -45.92 | met |
+| dr_20m | at least 54 | dB | 57.22 | 3.215 | ss_hot | 57.22 | 59.48 | met |
+| dr_5m | at least 54 | dB | 61.48 | 7.482 | ss_hot | 61.48 | 63.08 | met |
+| power | at most 5 | mW | 4.774 | 0.2257 | tt | 4.774 | 4.774 | met |
+| tia_pm | at least 45 | deg | 53.2 | 8.198 | ss_cold | 53.2 | 58.89 | met |
+| startup | at most 10 | us | 3.003 | 6.997 | ss_hot | 2.011 | 3.003 | met |
+| startup_mm | at most 10 | us | 2.573 | 7.427 | tt sample 5 | 2.453 | 2.573 | met |
+| model_fc_20m | at most 3 | % | 0.1916 | 2.808 | ss_hot | 0.0108 | 0.1916 | met |
+| model_fc_5m | at most 3 | % | 0.5954 | 2.405 | tt | 0.4545 | 0.5954 | met |
+| tia_pm_mm | at least 45 | deg | 56 | 11 | tt sample 8 | 56 | 58.09 | met |
+| adc_loss_stretch | at most 1 | dB | 8.596 | -7.596 | ss_hot | 0.3654 | 8.596 | stretch missed |
 <!-- end of results table -->
 
 The full run, every figure at every corner and the mismatch samples, is in `build/signoff/hoyladder/report.json` after `make test`. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
 
-Reported beside the rows, from the benches' logs of the same `.ci/run` at 5ac4ab5 (schematic with the extracted integ2):
+Reported beside the rows, from the benches' logs of the same `.ci/run` at d6852a9 (schematic with the extracted integ2):
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| THD of a full-scale tone at 0.93 of the ripple edge, 20 MHz range (dBc) | -36.8 | -40.4 | -32.6 | -32.9 |
-| the same in the 5 MHz range (dBc) | -35.3 | -39.3 | -31.5 | -32.0 |
-| THD of a full-scale 1 MHz tone, 20 MHz range (dBc) | -43.2 | -43.2 | -42.2 | -42.5 |
-| integ1 A side, peak over quiescent current at the 20 MHz edge tone | 2.57 (105 of 40.9 uA) | 2.45 | 2.60 | 2.81 |
-| integ3 A side, peak over quiescent current at the 20 MHz edge tone | 2.67 (174 of 65.1 uA) | 2.58 | 2.66 | 2.91 |
-| OUT at rest (V) | 0.824 | 0.865 | 0.780 | 0.889 |
-| T of integ1 / integ3 (stab) | 0.985 / 0.994 | 0.982 / 0.996 | 0.980 / 0.976 | 1.002 / 1.009 |
+| THD of a full-scale tone at 0.93 of the ripple edge, 20 MHz range (dBc) | -52.8 | -45.8 | -41.5 | -42.3 |
+| the same in the 5 MHz range (dBc) | -48.8 | -46.5 | -40.4 | -41.6 |
+| THD of a full-scale 1 MHz tone, 20 MHz range (dBc) | -43.2 | -42.9 | -42.5 | -42.7 |
+| THD of a full-scale 1 MHz tone, 5 MHz range (dBc) | -41.7 | -40.0 | -39.3 | -39.0 |
+| integ1 A side, peak over quiescent current at the 20 MHz edge tone | 2.65 (103 of 38.9 uA) | 2.53 | 2.67 | 2.90 |
+| integ3 A side, peak over quiescent current at the 20 MHz edge tone | 2.76 (172 of 62.0 uA) | 2.64 | 2.78 | 3.01 |
+| OUT at rest (V) | 0.825 | 0.866 | 0.782 | 0.890 |
+| T of integ1 / integ3 (stab) | 0.986 / 0.963 | 0.984 / 0.964 | 0.980 / 0.946 | 1.003 / 0.979 |
 
-The full-scale tones are those of the noise bench, which voids its dynamic range when a full-scale tone comes out more than 0.5 dB off its small-signal gain. integ2's branches are not probed, because its extracted netlist has no device names. Over the 8 mismatch samples at tt, OUT at rest spreads from 0.789 to 0.843 V (sigma 21 mV, startup_mm runs), and T of integ1 and integ3 from 0.967 to 1.006 and from 0.964 to 1.009 (sigma 0.013 and 0.015, tia_pm_mm runs). The crossings outside CI are recorded in doc/crossings.md.
+The full-scale tones are those of the noise bench, which voids its dynamic range when a full-scale tone comes out more than 0.5 dB off its small-signal gain; the edge tone meets the aim of -40 dBc at every corner (doc/notes/linearity.md), and the full-scale 1 MHz tone of the 5 MHz range, which no row or aim bounds, reads -39.0 dBc at ss_cold. integ2's branches are not probed, because its extracted netlist has no device names. Over the 8 mismatch samples at tt, OUT at rest spreads from 0.787 to 0.864 V (sigma 21 mV, startup_mm runs), and T of integ1 and integ3 from 0.944 to 1.016 and from 0.930 to 1.001 (sigma 0.024 and 0.021, tia_pm_mm runs). The crossings outside CI are recorded in doc/crossings.md, on the circuit before this README's run.
+
+The output into a sampling ADC input (a kit MOS track switch and 1 pF reset while converting, 80 MS/s and 20 MS/s) is printed by the adc bench. In the 5 MHz range the SNDR lost against the static 1 pF is under 0.85 dB at every corner; in the 20 MHz range it reaches 8.6 dB at ss_hot in CI and up to 12.9 dB in `make adc` at tt, against a static run whose own SNDR at the band edge is 47 to 62 dB. That aim (under 1 dB) is not met after three attempts and stands in signoff/pending (doc/notes/itov.md, doc/datasheet.md).
 
 ![Trimmed response at tt, every block as its schematic (make plots)](doc/response.png)
 
@@ -89,7 +93,7 @@ The full-scale tones are those of the noise bench, which voids its dynamic range
 | RANGE | input | DVDD logic | 0 selects 20 MHz, 1 selects 5 MHz |
 | TRIM[4:0] | input | DVDD logic | cutoff trim, 16 is the nominal code, a higher code gives a lower cutoff |
 
-The passband gain is 0 dB nominal (-0.49 dB at tt in func, at code 16) and OUT sits at VN with no signal (0.824 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.1 to 2.5 uA over the corners (startup bench). These figures come from the `.ci/run` at 5ac4ab5, schematic with the extracted integ2.
+The passband gain is 0 dB nominal (-0.67 dB at tt in func, at code 16) and OUT sits at VN with no signal (0.825 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.8 to 2.9 uA over the corners (startup bench). These figures come from the `.ci/run` at d6852a9, schematic with the extracted integ2.
 
 ## Blocks
 
@@ -110,7 +114,7 @@ The currents are the mean current into each block's VDDA pin, and into each inte
 
 ## Model
 
-hoyladder/model.py builds the filter's response from the parameters of each block, and the model bench fits them from block runs (benches/model_blocks.inc) at the corner and trim code of the whole-filter run beside it. Each integrator is a node A with its pole and feedthrough, a node B with its conductance and integrating capacitance behind the bank's series resistance, and output copies with their own delays. vtoi and itov's closed loop close the chain. In the `.ci/run` at 5ac4ab5 the model's cutoff lies within 0.78 % of the transistors' (schematic with the extracted integ2) at the four corners in both ranges, and its dynamic range within 0.1 dB of their .noise (doc/notes/model.md). hoyladder/tone.py runs the same ladder in the time domain with each block's static transfer from a DC sweep; in `make tone` at tt it gives about 10 dB less distortion at the band edge than the transistors (doc/tone.md, model). doc/datasheet.md is the reference manual for users of the IP.
+hoyladder/model.py builds the filter's response from the parameters of each block, and the model bench fits them from block runs (benches/model_blocks.inc) at the corner and trim code of the whole-filter run beside it. Each integrator is a node A with its pole and feedthrough, a node B with its conductance and integrating capacitance behind the bank's series resistance, and output copies with their own delays. vtoi and itov's closed loop close the chain. In the `.ci/run` at d6852a9 the model's cutoff lies within 0.60 % of the transistors' (schematic with the extracted integ2) at the four corners in both ranges, and its dynamic range 0.22 to 0.35 dB above that of their .noise, as it leaves out the noise on VINT (doc/notes/model.md). hoyladder/tone.py runs the same ladder in the time domain with each block's static transfer from a DC sweep; in `make tone` at tt, on the circuit of 5ac4ab5, it gave about 10 dB less distortion at the band edge than the transistors (doc/tone.md, model); it was not run again on the present circuit. doc/datasheet.md is the reference manual for users of the IP.
 
 ## Layout
 
@@ -145,18 +149,19 @@ The result tables of this README and of doc/datasheet.md are written by `python3
 
 ## CPU time
 
-Each ngspice run is single-threaded. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last, in the `.ci/run` of 2026-12-23 at commit 5ac4ab5 on 8 cores, so it slightly understates runs that write their deck late. The two planted faults of hoyladder took a further 84 s and integ2's DRC, LVS, extraction and integ2 bench about 1 minute. The whole `.ci/run` took 1034 s.
+Each ngspice run is single-threaded. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last (`python3 -m hoyladder.cputime`), in the `.ci/run` of 2026-12-24 at commit d6852a9 on 8 cores, so it slightly understates runs that write their deck late. The adc bench runs the CI set (the 20 MHz edge tone reset to VSSA, 19 samples) at each corner; `make adc` with the full set takes about 30 CPU minutes a corner and stays outside CI. The three planted faults of hoyladder took a further 79 s of wall time and integ2's DRC, LVS, extraction, bench and fault about half a minute. The whole `.ci/run` took 817 s. The benches' 88.6 CPU minutes are inside the plan's budget of about 100 for this variant (doc/design_review.rst, E3), about 45 minutes on CI's 2 cores.
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| ac | 12 | 8.4 |
-| func | 4 | 7.5 |
-| model | 4 | 7.8 |
-| noise | 4 | 16.1 |
+| ac | 12 | 6.6 |
+| adc | 4 | 9.2 |
+| func | 4 | 4.9 |
+| model | 4 | 8.5 |
+| noise | 4 | 10.1 |
 | power | 1 | 0.2 |
-| psrr | 12 | 12.3 |
-| stab | 12 | 3.8 |
-| startup | 12 | 6.4 |
-| thd | 9 | 16.3 |
-| trim | 12 | 23.1 |
-| all | 82 | 101.9 |
+| psrr | 12 | 11.0 |
+| stab | 12 | 2.9 |
+| startup | 12 | 8.3 |
+| thd | 9 | 7.9 |
+| trim | 12 | 19.1 |
+| all | 86 | 88.6 |

@@ -98,6 +98,21 @@ Losses in dB, the 20 MHz range from the full set (1 MHz at bin 1 of 80, edge at 
 
 The aim is met at every corner in the 5 MHz range and at ff_cold and ss_cold reset to VSSA, and missed elsewhere in the 20 MHz range: at 1 MHz reset to the rest level at every corner (1.30 to 3.48 dB), at ss_cold reset to VSSA (1.34 and 1.11 dB), and worst at ss_hot (3.17 dB at 16.60 MHz reset to VSSA, 5.85 dB reset to the rest level). The mean shift reset to VSSA fell from 51 to 80 mV to under 10 mV. The kick at OUT is hardly smaller (a 505 mV step at tt with OUT at rest), but the error at the end of the track phase with OUT at rest fell from -79 to -11 mV at tt and from -105 to -0.8 mV at ss_hot (itov_kick.sp), and the rising slew rate with 1 pF rose to 287 to 369 V/us. What is left is a loop that still overshoots after the kick (OUT 0.30 V above its level at tt, 0.68 V at ss_cold with OUT at VN plus half scale) and settles in the last nanoseconds of the track phase, so its residue depends on the corner. The three attempts are spent, so no row bounds the loss. `signoff run` leaves out a bench that no row reads (it notes the bench as not run, as no row uses it), so the project's own stretch row adc_loss_stretch of signoff/hoyladder.toml (at most 1 dB, gating nothing) reads the CI set's loss at every corner, and CI prints it. The aim stands in signoff/pending (adc_sndr_loss) with its best figures.
 
+### The final circuit
+
+The circuit after the ripple and linearity work (attempt 3 of doc/notes/ripple.md and of doc/notes/linearity.md: integ3's node B scaled 1.5 times, so S carries a 15-finger output copy, and the bank zeros that follow the delays) was run with the full set at every corner, `make adc ADC_CORNER=CORNER ADC_SET=full` at commit 2c86cd2 (its cells and adc bench are those of later commits up to the README's run), schematic with the extracted integ2. Each corner took 30 to 32 CPU minutes (`python3 -m hoyladder.cputime build/adc/CORNER/spec`).
+
+| corner | static SNDR, 1 MHz and edge, 20 MHz (dB) | loss, 1 MHz, VSSA and rest level | loss, edge, VSSA and rest level | mean shift, VSSA, 1 MHz and edge (mV) | 5 MHz range, 1 MHz, VSSA and rest level | 5 MHz range, edge, VSSA and rest level |
+|---|---|---|---|---|---|---|
+| tt | 51.3, 62.5 | -5.80, 1.45 | 6.51, 12.87 | -10.0, -10.5 | -0.04, 0.01 | 0.01, 0.05 |
+| ss_hot | 51.3, 51.2 | -2.11, 3.87 | 8.49, 8.59 | 1.3, 1.1 | 0.13, 0.17 | 0.85, 0.66 |
+| ff_cold | 49.4, 47.5 | -2.51, 2.01 | 2.88, -5.45 | -0.4, -0.7 | -0.02, -0.01 | -0.13, -0.06 |
+| ss_cold | 49.4, 47.4 | 1.30, 1.36 | 0.49, -8.22 | -6.9, -7.3 | -0.10, -0.05 | -0.39, -0.26 |
+
+Losses in dB; the edge tone is 16.60 MHz in the 20 MHz range and 4.15 MHz in the 5 MHz range. The 5 MHz range meets the aim at every corner (0.85 dB at worst, ss_hot edge reset to VSSA). The 20 MHz range misses it at every corner, by up to 12.87 dB at tt (edge, reset to the rest level).
+
+The losses grew against attempt 3 mostly because the static reference got cleaner, not because the kick got worse. The ladder's own distortion of the edge tone fell with node B3's scaling, and the static SNDR of the edge tone at tt, 42.2 dB on the circuit before this work (table above), is now 62.5 dB, while the sampled SNDR at the edge tone is 55.9 and 49.6 dB at tt (reset to VSSA and to the rest level), 42.7 and 42.6 dB at ss_hot, 44.6 and 53.0 dB at ff_cold and 46.9 and 55.6 dB at ss_cold. At tt with the rest-level reset the residue beyond gain and offset is 0.55 mV rms, so a loss under 1 dB against a 62 dB static run needs that residue under about 0.2 mV rms, a settling error of about 0.03 % of the kick within the 5.6 ns track phase. The larger output copy on S also takes some of the loop's margin (tia_pm 53.2 degrees at ss_cold against 55.1 before the merge, both with stab.sp on its own supplies). The three attempts are spent, and the aim stands in signoff/pending (adc_sndr_loss) with these figures.
+
 The CI set (ADC_SET=ci) took 138, 120, 142 and 262 CPU seconds at tt, ss_hot, ff_cold and ss_cold (user time of `signoff sim` with its ngspice runs, the trim search included), 663 s in all, and gave a loss of -0.50, 3.35, -0.23 and 1.14 dB. The 29-sample record used at first took 135, 118, 175 and 358 s (786 s). The full set took 868, 1080 and 1401 s at tt, ss_hot and ff_cold, and did not finish within signoff's 30 minutes at ss_cold, so the bench now has 90.
 
 ## Design failures
