@@ -1,4 +1,5 @@
 ladder at full scale with VINT held and one integrator's A side or node B scaled up, distortion at S against the unscaled ladder
+* capbank now has the triode part of its zero (tm, 0.28 ns at tt, attempt 3 of doc/notes/ripple.md), which this deck leaves at its default; the figures that the notes quote from it were taken before that
 vdd vdda 0 {vdd}
 ib vdda ibr 10u
 xrail vdda 0 vdda ibr vint vn rail

@@ -1,4 +1,5 @@
 whole filter ripple against the series time constant of the integ1 and integ3 banks, both ranges
+* capbank now has the triode part of its zero (tm, 0.28 ns at tt, attempt 3 of doc/notes/ripple.md), which this deck leaves at its default; the figures that the notes quote from it were taken before that
 .param rng=0 code=16 vcm=1.4
 xdut vdda 0 dvdd inp inn out dvdd range trim4 trim3 trim2 trim1 trim0 hoyladder
 vvdda vdda 0 {vdd}
