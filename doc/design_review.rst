@@ -181,8 +181,8 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
        side (``hoyladder/trim.py``, unit tests in ``tests/test_trim.py``); one deck holds the four
        supply and temperature conditions of the held code; ngspice skips its slow operating-point iteration
        (``noopiter``, same operating point); the function bench steps at 5 ns. The trim bench took 23.1 CPU
-       minutes and hoyladder's benches 102 in the ``.ci/run`` at 5ac4ab5; the README's table gives both
-       after the change, and the new ``adc`` bench beside them.
+       minutes and hoyladder's benches 101.9 in the ``.ci/run`` at 5ac4ab5; in the ``.ci/run`` at d6852a9
+       they took 19.1 and 79.4, and 88.6 with the new ``adc`` bench (README).
      - The README's table of CPU minutes per bench (``python3 -m hoyladder.cputime``) and ``.ci/run``'s
        wall time, from the whole run that the README names.
    * - E4

@@ -149,7 +149,7 @@ The result tables of this README and of doc/datasheet.md are written by `python3
 
 ## CPU time
 
-Each ngspice run is single-threaded. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last (`python3 -m hoyladder.cputime`), in the `.ci/run` of 2026-12-24 at commit d6852a9 on 8 cores, so it slightly understates runs that write their deck late. The adc bench runs the CI set (the 20 MHz edge tone reset to VSSA, 19 samples) at each corner; `make adc` with the full set takes about 30 CPU minutes a corner and stays outside CI. The three planted faults of hoyladder took a further 79 s of wall time and integ2's DRC, LVS, extraction, bench and fault about half a minute. The whole `.ci/run` took 817 s. The benches' 88.6 CPU minutes are inside the plan's budget of about 100 for this variant (doc/design_review.rst, E3), about 45 minutes on CI's 2 cores.
+Each ngspice run is single-threaded. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last (`python3 -m hoyladder.cputime`), in the `.ci/run` of 2026-12-24 at commit d6852a9 on 8 cores, so it slightly understates runs that write their deck late. The adc bench runs the CI set (the 20 MHz edge tone reset to VSSA, 19 samples) at each corner; `make adc` with the full set takes about 30 CPU minutes a corner and stays outside CI. The three planted faults of hoyladder took a further 79 s of wall time and integ2's DRC, LVS, extraction, bench and fault about half a minute. The whole `.ci/run` took 817 s. The benches take 88.6 CPU minutes, 79.4 of them without the adc bench (against 101.9 in the `.ci/run` at 5ac4ab5, before adc), inside the plan's budget of about 100 for this variant and the aim of about 80 before adc (doc/design_review.rst, E3), about 45 minutes of benches on CI's 2 cores.
 
 | bench | runs | CPU minutes |
 |---|---|---|
