@@ -166,7 +166,7 @@ def adc_bench(bench, chosen):
             benches.figure(f"sndr_loss_{label}_{band}_db", loss)
             losses.append(loss)
             shifts += [shift for _, shift in found.values()]
-        benches.figure(f"mean_shift_{band}_mv", max(shifts, key=abs))
+        benches.figure(f"mean_shift_{band}_mv", measure.worst(shifts, "abs"))
     benches.figure("sndr_loss_db", measure.worst(losses, "max"))
 
 

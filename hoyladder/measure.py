@@ -177,9 +177,10 @@ def amplitude(time, value, f0, periods=None):
 
 
 def worst(values, key):
-    """Worst of several figures: the largest for key 'max', the smallest for 'min'."""
-    if key not in ("max", "min"):
-        raise MeasurementError(f"key must be 'max' or 'min', got {key!r}")
+    """Worst of several figures: the largest for key 'max', the smallest for 'min', the farthest from zero (with its
+    sign) for 'abs'."""
+    if key not in ("max", "min", "abs"):
+        raise MeasurementError(f"key must be 'max', 'min' or 'abs', got {key!r}")
     try:
         values = [float(value) for value in values]
     except (TypeError, ValueError):
@@ -188,6 +189,8 @@ def worst(values, key):
         raise MeasurementError("no figures to pick the worst from")
     if not all(math.isfinite(value) for value in values):
         raise MeasurementError(f"a figure is not finite: {values}")
+    if key == "abs":
+        return max(values, key=abs)
     return max(values) if key == "max" else min(values)
 
 

@@ -116,6 +116,19 @@ def test_worst_in_both_orders():
         measure.worst([1.0], "mean")
 
 
+def test_worst_by_magnitude_keeps_the_sign_in_both_orders():
+    assert measure.worst([1.3, -10.5, 2.0], "abs") == -10.5
+    assert measure.worst([2.0, -10.5, 1.3], "abs") == -10.5
+    assert measure.worst([-0.4, 9.0, -1.0], "abs") == 9.0
+    assert measure.worst([-1.0, 9.0, -0.4], "abs") == 9.0
+    with pytest.raises(MeasurementError):
+        measure.worst([], "abs")
+    with pytest.raises(MeasurementError):
+        measure.worst([1.0, math.inf], "abs")
+    with pytest.raises(MeasurementError):
+        measure.worst(["shift"], "abs")
+
+
 # distortion
 
 F0 = 1e6
