@@ -76,7 +76,7 @@ Reported beside the rows, from the benches' logs of the same `.ci/run` at d6852a
 
 The full-scale tones are those of the noise bench, which voids its dynamic range when a full-scale tone comes out more than 0.5 dB off its small-signal gain; the edge tone meets the aim of -40 dBc at every corner (doc/notes/linearity.md), and the full-scale 1 MHz tone of the 5 MHz range, which no row or aim bounds, reads -39.0 dBc at ss_cold. integ2's branches are not probed, because its extracted netlist has no device names. Over the 8 mismatch samples at tt, OUT at rest spreads from 0.787 to 0.864 V (sigma 21 mV, startup_mm runs), and T of integ1 and integ3 from 0.944 to 1.016 and from 0.930 to 1.001 (sigma 0.024 and 0.021, tia_pm_mm runs). The crossings outside CI are recorded in doc/crossings.md, on the circuit before this README's run.
 
-The output into a sampling ADC input (a kit MOS track switch and 1 pF reset while converting, 80 MS/s and 20 MS/s) is printed by the adc bench. In the 5 MHz range the SNDR lost against the static 1 pF is under 0.85 dB at every corner; in the 20 MHz range it reaches 8.6 dB at ss_hot in CI and up to 12.9 dB in `make adc` at tt, against a static run whose own SNDR at the band edge is 47 to 62 dB. That aim (under 1 dB) is not met after three attempts and stands in signoff/pending (doc/notes/itov.md, doc/datasheet.md).
+The output into a sampling ADC input (a kit MOS track switch and 1 pF reset while converting, 80 MS/s and 20 MS/s) is printed by the adc bench. In the 5 MHz range the SNDR lost against the static 1 pF is under 0.85 dB at every corner; in the 20 MHz range it reaches 8.6 dB at ss_hot in the CI set (`.ci/run` at d6852a9) and up to 12.9 dB at tt in the full set (`make adc` at 2c86cd2), against a static run whose own SNDR at the band edge is 47 to 62 dB; all schematic with the extracted integ2. That aim (under 1 dB) is not met after three attempts and stands in signoff/pending (doc/notes/itov.md, doc/datasheet.md).
 
 ![Trimmed response at tt, every block as its schematic (make plots)](doc/response.png)
 
@@ -110,7 +110,7 @@ The passband gain is 0 dB nominal (-0.67 dB at tt in func, at code 16) and OUT s
 | tia_amp, itov_fb, itov | cells/tia_amp.spice, cells/itov_fb.spice, cells/itov.spice | class-AB transimpedance output stage (100 uA idle output), its rppd and cap_cmim feedback network | 257 uA |
 | hoyladder | cells/hoyladder.spice | top-level wiring | 1447 uA in all, 4.77 mW |
 
-The currents are the mean current into each block's VDDA pin, and into each integrator's VINT pin, over the last 2 us of the power bench at tt, code 16, read in a scratch copy of the filter with a 0 V source in each of those pins (schematic with the extracted integ2); the rail's line is its VDDA current less the integrators' VINT currents, and lshift draws 1 uA. Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
+The currents are the mean current into each block's VDDA pin, and into each integrator's VINT pin, over the last 2 us of the power bench at tt, code 16, read in a scratch copy of the filter at commit 2c86cd2 with a 0 V source in each of those pins (schematic with the extracted integ2); the rail's line is its VDDA current less the integrators' VINT currents, and lshift draws 1 uA. Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
 
 ## Model
 
