@@ -138,7 +138,7 @@ The power bench gives 4.376 mW at tt, 0.202 mW above the circuit after attempt 1
 
 ## The circuit after attempt 3
 
-With attempt 3 of doc/notes/ripple.md (the zero that follows the delays) as well, `signoff sim signoff/hoyladder.toml noise --corner CORNER --samples 0 -j 1`, schematic with the extracted integ2, before itov's output stage of doc/notes/itov.md was merged:
+With attempt 3 of doc/notes/ripple.md (the zero that follows the delays) as well, `signoff sim signoff/hoyladder.toml noise --corner CORNER --samples 0 -j 1`, schematic with the extracted integ2, before itov's output stage of doc/notes/itov.md was merged (the cells of commit 0c59deb on its branch):
 
 | corner | edge, 20 MHz (dBc) | edge, 5 MHz (dBc) | 1 MHz full scale, 20 MHz (dBc) | 1 MHz full scale, 5 MHz (dBc) | dr_20m (dB) | dr_5m (dB) |
 |---|---|---|---|---|---|---|

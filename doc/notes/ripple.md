@@ -149,7 +149,7 @@ The stretch rows (1.0 dB) are still missed after three attempts. The least rippl
 
 ## Rows of the circuit after attempt 3
 
-Schematic with the extracted integ2, `signoff sim signoff/hoyladder.toml BENCH --corner CORNER --samples 0 -j 1` on the circuit of attempt 3 here and attempt 3 of doc/notes/linearity.md, before itov's output stage of doc/notes/itov.md was merged:
+Schematic with the extracted integ2, `signoff sim signoff/hoyladder.toml BENCH --corner CORNER --samples 0 -j 1` on the circuit of attempt 3 here and attempt 3 of doc/notes/linearity.md, before itov's output stage of doc/notes/itov.md was merged (the cells of commit 0c59deb on its branch):
 
 | row | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
