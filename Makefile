@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_CORNERS := ff_hot ff_wcs ss_bcs_hot
-CROSSING_BENCHES := func stab startup power
+CROSSING_BENCHES := func power stab startup psrr thd noise model adc
 CROSSING_SAMPLED := ac trim
 CROSSING_BLOCKS := bias_op lshift_tran vtoi_dc itov_ac ladder_ac
 
@@ -34,29 +34,42 @@ signoff: gds
 
 test: unit signoff
 
-# outside CI: every crossing corner, whole-filter benches, the sampled ones with their nominal run and 8 samples, and each block's shortest deck;
-# the corners run side by side, each in its own folder build/crossings/CORNER with CROSSING_JOBS cores
+# outside CI: every bench that a row of signoff/hoyladder.toml reads, at each crossing corner, then each block's
+# shortest deck; the corners run side by side, each in its own folder build/crossings/CORNER with CROSSING_JOBS cores
 CROSSING_JOBS ?= 2
 crossings: gds
-	@$(MAKE) --no-print-directory -O -j $(words $(CROSSING_CORNERS)) $(addprefix crossing-,$(CROSSING_CORNERS))
+	@status=0; \
+	$(MAKE) --no-print-directory -O -k -j $(words $(CROSSING_CORNERS)) $(addprefix crossing-,$(CROSSING_CORNERS)) \
+	  || status=1; \
+	$(PYTHON) -m hoyladder.tables --crossings \
+	  $(foreach corner,$(CROSSING_CORNERS),$(addprefix build/crossings/$(corner)/,$(CROSSING_BENCHES) $(CROSSING_SAMPLED))) \
+	  || status=1; \
+	exit $$status
 
+# adc keeps its CI set; a bench whose signoff sim fails shows the end of its log
 crossing-%:
-	@mkdir -p build/crossings/$*
+	@rm -rf build/crossings/$*; mkdir -p build/crossings/$*
 	@status=0; corner=$*; dir=build/crossings/$$corner; \
-	for bench in $(CROSSING_BENCHES); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner -j $(CROSSING_JOBS) --out $$dir/$$bench \
-	    > $$dir/$$bench.log 2>&1 || status=1; \
-	  grep -E '^row |: ' $$dir/$$bench.log | grep -v '^search' | sed "s/^/$$corner /" | tail -n 4; \
-	done; \
-	for bench in $(CROSSING_SAMPLED); do \
-	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 8 -j $(CROSSING_JOBS) --out $$dir/$$bench \
-	    > $$dir/$$bench.log 2>&1 || status=1; \
+	echo "$$corner started $$(date -u '+%F %T') UTC"; \
+	for bench in $(CROSSING_BENCHES) $(CROSSING_SAMPLED); do \
+	  case " $(CROSSING_SAMPLED) " in *" $$bench "*) samples="--samples 8";; *) samples="";; esac; \
+	  ADC_SET=ci signoff sim benches/crossings.toml $$bench --corner $$corner $$samples -j $(CROSSING_JOBS) \
+	    --out $$dir/$$bench > $$dir/$$bench.log 2>&1; code=$$?; \
 	  grep -E '^row ' $$dir/$$bench.log | sed "s/^/$$corner /"; \
+	  if [ $$code -ne 0 ]; then \
+	    echo "$$corner $$bench FAILED (signoff sim exit $$code), end of $$dir/$$bench.log:"; \
+	    grep -vE '^row ' $$dir/$$bench.log | tail -n 15 | sed "s/^/  /"; status=1; \
+	  fi; \
 	done; \
 	for deck in $(CROSSING_BLOCKS); do \
-	  $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out $$dir/$$deck \
-	    > $$dir/$$deck.log 2>&1 && echo "$$corner $$deck ran" || { echo "$$corner $$deck FAILED"; status=1; }; \
-	done; exit $$status
+	  if $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out $$dir/$$deck \
+	      > $$dir/$$deck.log 2>&1 && grep -qE '^[A-Za-z0-9_]+ += ' $$dir/$$deck.log; then \
+	    echo "$$corner $$deck ran"; \
+	  else \
+	    echo "$$corner $$deck FAILED, end of $$dir/$$deck.log:"; tail -n 15 $$dir/$$deck.log | sed "s/^/  /"; status=1; \
+	  fi; \
+	done; \
+	echo "$$corner finished $$(date -u '+%F %T') UTC"; exit $$status
 
 # outside CI: the model's block runs in 8 mismatch samples at one corner
 MODEL_CORNER ?= tt
