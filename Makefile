@@ -37,6 +37,9 @@ test: unit signoff
 # outside CI: every bench that a row of signoff/hoyladder.toml reads, at each crossing corner, then each block's
 # shortest deck; the corners run side by side, each in its own folder build/crossings/CORNER with CROSSING_JOBS cores
 CROSSING_JOBS ?= 2
+# user and system time of each signoff sim and its ngspice runs; the files of a run give no CPU time here, because
+# signoff writes the next run's folder while the one before it still runs
+TIMED := /usr/bin/time -a
 crossings: gds
 	@status=0; \
 	$(MAKE) --no-print-directory -O -k -j $(words $(CROSSING_CORNERS)) $(addprefix crossing-,$(CROSSING_CORNERS)) \
@@ -44,25 +47,36 @@ crossings: gds
 	$(PYTHON) -m hoyladder.tables --crossings \
 	  $(foreach corner,$(CROSSING_CORNERS),$(addprefix build/crossings/$(corner)/,$(CROSSING_BENCHES) $(CROSSING_SAMPLED))) \
 	  || status=1; \
+	echo "| bench | CPU minutes |"; echo "|---|---|"; \
+	awk 'NF == 5 { cpu[$$2] += $$4 + $$5; all += $$4 + $$5 } \
+	  END { for (bench in cpu) printf "| %s | %.1f |\n", bench, cpu[bench] / 60 | "sort"; close("sort"); \
+	    printf "| all | %.1f |\n", all / 60 }' \
+	  $(addsuffix /cpu.txt,$(addprefix build/crossings/,$(CROSSING_CORNERS))); \
 	exit $$status
 
-# adc keeps its CI set; a bench whose signoff sim fails shows the end of its log
+# adc keeps its CI set. signoff sim judges every row at the corner it is given, power too, so an exit that its
+# missed rows explain is left to the closing table, which judges only the rows bound at every corner.
 crossing-%:
 	@rm -rf build/crossings/$*; mkdir -p build/crossings/$*
 	@status=0; corner=$*; dir=build/crossings/$$corner; \
 	echo "$$corner started $$(date -u '+%F %T') UTC"; \
 	for bench in $(CROSSING_BENCHES) $(CROSSING_SAMPLED); do \
 	  case " $(CROSSING_SAMPLED) " in *" $$bench "*) samples="--samples 8";; *) samples="";; esac; \
-	  ADC_SET=ci signoff sim benches/crossings.toml $$bench --corner $$corner $$samples -j $(CROSSING_JOBS) \
+	  $(TIMED) -o $$dir/cpu.txt -f "$$corner $$bench %e %U %S" env ADC_SET=ci \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner $$samples -j $(CROSSING_JOBS) \
 	    --out $$dir/$$bench > $$dir/$$bench.log 2>&1; code=$$?; \
 	  grep -E '^row ' $$dir/$$bench.log | sed "s/^/$$corner /"; \
-	  if [ $$code -ne 0 ]; then \
+	  if [ $$code -ne 0 ] && grep -qE '^row [^,]+, missed ' $$dir/$$bench.log \
+	      && ! grep -E '^row ' $$dir/$$bench.log | grep -qvE '^row [^,]+, (met|missed|measured) '; then \
+	    echo "$$corner $$bench: signoff sim exit $$code for the missed rows above, judged in the closing table"; \
+	  elif [ $$code -ne 0 ]; then \
 	    echo "$$corner $$bench FAILED (signoff sim exit $$code), end of $$dir/$$bench.log:"; \
 	    grep -vE '^row ' $$dir/$$bench.log | tail -n 15 | sed "s/^/  /"; status=1; \
 	  fi; \
 	done; \
 	for deck in $(CROSSING_BLOCKS); do \
-	  if $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out $$dir/$$deck \
+	  if $(TIMED) -o $$dir/cpu.txt -f "$$corner $$deck %e %U %S" \
+	      $(PYTHON) -m hoyladder.spice benches/blocks/$$deck.sp --corner $$corner --out $$dir/$$deck \
 	      > $$dir/$$deck.log 2>&1 && grep -qE '^[A-Za-z0-9_]+ += ' $$dir/$$deck.log; then \
 	    echo "$$corner $$deck ran"; \
 	  else \

@@ -42,6 +42,8 @@ The ladder simulates a doubly terminated LC ladder (normalized 2.0236, 0.9941 an
 
 Every row below is a row of signoff/hoyladder.toml. The minimum, typical (tt: 3.3 V, 27 C, typical devices and passives) and maximum are taken over the four locked corners (tt; ss_hot: slow, 3.0 V, 85 C, slow passives; ff_cold: fast, 3.6 V, -40 C, fast passives; ss_cold: slow, 3.0 V, -40 C, fast passives), or over the mismatch samples at tt for a row with samples. Each figure is simulated with the extracted integ2 and every other block as its schematic (signoff's tables call these runs schematic), except the model rows, which compare the model with those transistors.
 
+The crossings column gives the least and greatest figure over the crossing corners of doc/crossings.md (ff_hot, ff_wcs and ss_bcs_hot, with their samples for a row with samples), each with its corner, from the crossings run named at the head of the table. Min and max leave them out.
+
 <!-- characteristics table, written by python3 -m hoyladder.tables from signoff's spec/values.csv -->
 From the `.ci/run` of 2026-12-24 on a clean clone at commit d6852a9 (8 cores, 817 s, SIGNOFF OPEN for hoyladder with the fault integ1_own_copy on the pending list, SIGNOFF PASS for integ2).
 
