@@ -1,3 +1,6 @@
+import pathlib
+import shutil
+
 import pytest
 
 from hoyladder import tables
@@ -59,9 +62,20 @@ def test_garbled_or_empty_values_fail(tmp_path):
         tables.read_values(nan)
 
 
-CROSSINGS = ["tests/cases/crossings/ff_hot/ac", "tests/cases/crossings/ss_bcs_hot/ac",
-             "tests/cases/crossings/ss_bcs_hot/psrr"]
 PAIR = ("ff_hot", "ss_bcs_hot")
+
+
+@pytest.fixture
+def crossings(tmp_path):
+    """The small crossing cases, each laid out as a signoff sim --out folder."""
+    folders = []
+    for case in sorted(pathlib.Path("tests/cases/crossings").glob("*.csv")):
+        spec = tmp_path / case.stem / "spec"
+        spec.mkdir(parents=True)
+        shutil.copy(case, spec / "values.csv")
+        folders.append(str(tmp_path / case.stem))
+    assert len(folders) == 3
+    return folders
 
 
 def line_of(lines, name):
@@ -90,17 +104,16 @@ def test_the_crossings_are_those_of_benches_crossings_toml():
     assert tables.crossing_corners() == ("ff_hot", "ff_wcs", "ss_bcs_hot")
 
 
-def test_crossings_column_takes_least_and_greatest_in_both_orders():
-    crossings = tables.read_crossings(CROSSINGS, PAIR)
-    assert tables.spread_text(crossings["ripple_20m"]) == "1.01 (ss_bcs_hot) to 1.11 (ff_hot)"
-    assert tables.spread_text(crossings["ripple_20m"][::-1]) == "1.01 (ss_bcs_hot) to 1.11 (ff_hot)"
-    assert tables.spread_text(crossings["ripple_20m_mm"]) == "1.06 (ss_bcs_hot sample 2) to 1.6 (ss_bcs_hot sample 1)"
-    assert tables.spread_text(crossings["ripple_20m_mm"][::-1]) == \
-        "1.06 (ss_bcs_hot sample 2) to 1.6 (ss_bcs_hot sample 1)"
+def test_crossings_column_takes_least_and_greatest_in_both_orders(crossings):
+    found = tables.read_crossings(crossings, PAIR)
+    assert tables.spread_text(found["ripple_20m"]) == "1.01 (ss_bcs_hot) to 1.11 (ff_hot)"
+    assert tables.spread_text(found["ripple_20m"][::-1]) == "1.01 (ss_bcs_hot) to 1.11 (ff_hot)"
+    assert tables.spread_text(found["ripple_20m_mm"]) == "1.06 (ss_bcs_hot sample 2) to 1.6 (ss_bcs_hot sample 1)"
+    assert tables.spread_text(found["ripple_20m_mm"][::-1]) == "1.06 (ss_bcs_hot sample 2) to 1.6 (ss_bcs_hot sample 1)"
 
 
-def test_crossings_stay_apart_from_the_locked_corners():
-    lines = tables.characteristics_table(tables.read_values(CASE), tables.read_crossings(CROSSINGS, PAIR))
+def test_crossings_stay_apart_from_the_locked_corners(crossings):
+    lines = tables.characteristics_table(tables.read_values(CASE), tables.read_crossings(crossings, PAIR))
     assert lines[0].endswith("| limit | over | crossings |")
     assert line_of(lines, "ripple_20m").endswith(
         "| 1.1 | 1.1 | 1.3 | dB | at most 1.5 | tt, ss_hot, ff_cold | 1.01 (ss_bcs_hot) to 1.11 (ff_hot) |")
@@ -109,9 +122,9 @@ def test_crossings_stay_apart_from_the_locked_corners():
     assert line_of(alone, "ripple_20m").endswith("| tt, ss_hot, ff_cold | not run |")
 
 
-def test_crossings_table_shows_each_corner_and_the_misses_in_both_orders():
-    crossings = tables.read_crossings(CROSSINGS, PAIR)
-    for values in (crossings, {name: found[::-1] for name, found in crossings.items()}):
+def test_crossings_table_shows_each_corner_and_the_misses_in_both_orders(crossings):
+    found = tables.read_crossings(crossings, PAIR)
+    for values in (found, {name: items[::-1] for name, items in found.items()}):
         lines, missed = tables.crossings_table(values, PAIR)
         assert lines[0] == "| row | limit | unit | ff_hot | ss_bcs_hot | status |"
         assert line_of(lines, "ripple_20m") == "| ripple_20m | at most 1.5 | dB | 1.11 | 1.01 | met |"
@@ -122,8 +135,8 @@ def test_crossings_table_shows_each_corner_and_the_misses_in_both_orders():
         assert missed == ["ripple_20m_mm at ss_bcs_hot", "atten_20m at ss_bcs_hot", "psrr_5m at ss_bcs_hot"]
 
 
-def test_a_partial_crossings_run_has_gaps():
-    found = tables.gaps(tables.read_crossings(CROSSINGS, PAIR), PAIR)
+def test_a_partial_crossings_run_has_gaps(crossings):
+    found = tables.gaps(tables.read_crossings(crossings, PAIR), PAIR)
     assert "ripple_20m_mm has 2 of 8 figures at ff_hot" in found
     assert "psrr_5m has 0 of 1 figures at ff_hot" in found
     assert not any(line.startswith("ripple_20m has") for line in found)
@@ -139,7 +152,7 @@ def test_a_whole_crossings_run_passes_and_a_miss_fails(tmp_path, capsys):
     assert "psrr_5m at ff_hot" in capsys.readouterr().err
 
 
-def test_missing_or_garbled_crossings_fail(tmp_path):
+def test_missing_or_garbled_crossings_fail(tmp_path, crossings):
     with pytest.raises(tables.TableError):
         tables.read_crossings([tmp_path / "absent"], PAIR)
     with pytest.raises(tables.TableError):
@@ -155,6 +168,6 @@ def test_missing_or_garbled_crossings_fail(tmp_path):
     with pytest.raises(tables.TableError):
         tables.read_crossings([tmp_path / "locked"], PAIR)
     with pytest.raises(tables.TableError):
-        tables.read_crossings([CROSSINGS[0], CROSSINGS[0]], PAIR)
-    assert tables.main(["--crossings", CROSSINGS[0]]) == 1
+        tables.read_crossings([crossings[0], crossings[0]], PAIR)
+    assert tables.main(["--crossings", crossings[0]]) == 1
     assert tables.main(["--crossings", str(tmp_path / "garbled")]) == 1
