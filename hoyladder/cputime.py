@@ -4,6 +4,9 @@
 
 Every ngspice run is one thread, so a run's time from its first file to its last is its CPU time, less the
 moments before its first file and after its last.
+
+signoff writes a run's folder while the run before it is still going, so a run that queued for a core is counted
+from then, and a bench with more runs than its signoff sim had cores reads high.
 """
 
 import argparse
