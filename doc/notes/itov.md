@@ -1,6 +1,6 @@
 # I-to-V stage
 
-itov holds the summing node S at VN and returns the ladder's output current through its feedback network (cells/itov_fb.spice), a 5.6 kOhm rppd unit with 52 fF across it, so OUT = VN - 5.6 kOhm x (current from integ3 into S) and full scale at OUT is VN plus or minus 0.5 V for 90 uA. The resistor is the vtoi degeneration unit, which keeps the passband gain at 0 dB over process. benches/stab.sp instantiates the same itov_fb cell, so a change of the network reaches the stability bench.
+itov holds the summing node S at VN and returns the ladder's output current through its feedback network (cells/itov_fb.spice), a 6.05 kOhm rppd with 47 fF across it, so OUT = VN - 6.05 kOhm x (current from integ3 into S) and full scale at OUT is VN plus or minus 0.5 V. The resistor has the width of vtoi's degeneration unit, so the passband gain tracks over process, and is 8.3 % longer than that unit to make up the ladder's 0.69 dB of systematic loss (doc/notes/gain.md). The figures below were taken with the 5.6 kOhm unit and 52 fF. benches/stab.sp instantiates the same itov_fb cell, so a change of the network reaches the stability bench.
 
 The amplifier (cells/tia_amp.spice) has a PMOS input pair of 64 uA a side into a cascoded NMOS mirror with 2 um mirror devices, and a class-AB output stage. The first stage output drives the NMOS output device directly (GN) and the PMOS output device (GP) through a floating source, XMAN and XMAP in parallel, which carries 8 uA from XMIA to XMIB. Their gates sit on translinear stacks built from one output finger under a replica of each floating device, so both output devices (18 fingers each) idle near 100 uA at tt and either can deliver several mA. XCAB ties the two gates together at high frequency. Miller compensation (550 fF) returns to the source of the mirror's output cascode. The cascode gate, the PMOS reference and IB are decoupled with 300 fF each, because their noise otherwise reaches the output above 1 MHz. The tail current and the compensation are sized for the ADC's sampling kick (Sampling load, below): the pair kept its size when its current tripled, so that the slew rate into the compensation rose faster than the loop's bandwidth.
 
