@@ -86,20 +86,25 @@ XW17 out 0 cparasitic c=20f
 .control
 set supplies = ( vsbias vsrail vsvtoi vsitov vsen vsrange vstrim vsbank )
 set tests = ( vbint1 vbint2 vbint3 vbvn vbrange1 vbrange2 vbrange3 iia1 iiibr iiibv iiibt iib1 iib2 iib3 )
-let w = 2 * pi * 1e6
 
 foreach range 0 1
   alterparam rng = $range
   reset
 
+  * results of each range go in a fresh plot and every analysis plot is destroyed once read, so that a vector
+  * that can't be read is missing, and fails the check below, rather than left over from an earlier run
+  setplot new
+  set work = $curplot
+
   * signal gain for 1 V of differential input
   alter vinp acmag = 0.5
   alter vinn acmag = 0.5
   ac lin 1 1e6 1e6
-  let probe = v(out)
   set result = $curplot
-  setplot const
+  let probe = v(out)
+  setplot $work
   let signal = {$result}.probe
+  destroy $result
   alter vinp acmag = 0
   alter vinn acmag = 0
 
@@ -108,6 +113,7 @@ foreach range 0 1
     alter $source acmag = 1
   end
   ac lin 1 1e6 1e6
+  set result = $curplot
   let probe = v(out)
   let ripple_vint = v(vint)
   let ripple_vn = v(vn)
@@ -118,23 +124,26 @@ foreach range 0 1
   let ripple_ibr = i(vbibr)
   let ripple_ibv = i(vbibv)
   let ripple_ibt = i(vbibt)
-  * the bank current that VINT drives through the capacitors returned to it, read across their 55 mOhm
-  let plate_1 = (v(xi1.xbank.xcore.xcv.1) - v(xi1.xbank.xcore.tb)) / 0.055 * v(vint1) / (v(vint1) - v(xi1.xbank.xcore.xcv.1))
+
+  * the bank current that VINT alone drives into B through the capacitors returned to it, read across the
+  * 55 mOhm inside each cap_cmim and scaled by VINT over the voltage across the capacitor
+  let plate_1 = (v(xi1.xbank.xcv.1) - v(xi1.xbank.tb)) / 0.055 * v(vint1) / (v(vint1) - v(xi1.xbank.xcv.1))
   let plate_2 = (v(xi2.xbank.xcv.1) - v(xi2.xbank.tb)) / 0.055 * v(vint2) / (v(vint2) - v(xi2.xbank.xcv.1))
-  let plate_3 = (v(xi3.xbank.xcore.xcv.1) - v(xi3.xbank.xcore.tb)) / 0.055 * v(vint3) / (v(vint3) - v(xi3.xbank.xcore.xcv.1))
-  let copy_1 = (v(xi1.xbank.xcore.xcrv.1) - v(xi1.xbank.ct)) / 0.055 * v(vint1) / (v(vint1) - v(xi1.xbank.xcore.xcrv.1))
+  let plate_3 = (v(xi3.xbank.xcv.1) - v(xi3.xbank.tb)) / 0.055 * v(vint3) / (v(vint3) - v(xi3.xbank.xcv.1))
+  let copy_1 = (v(xi1.xbank.xcrv.1) - v(xi1.xbank.ct)) / 0.055 * v(vint1) / (v(vint1) - v(xi1.xbank.xcrv.1))
   let copy_2 = (v(xi2.xbank.xcrv.1) - v(xi2.ct)) / 0.055 * v(vint2) / (v(vint2) - v(xi2.xbank.xcrv.1))
-  let copy_3 = (v(xi3.xbank.xcore.xcrv.1) - v(xi3.xbank.ct)) / 0.055 * v(vint3) / (v(vint3) - v(xi3.xbank.xcore.xcrv.1))
-  set result = $curplot
-  setplot const
+  let copy_3 = (v(xi3.xbank.xcrv.1) - v(xi3.xbank.ct)) / 0.055 * v(vint3) / (v(vint3) - v(xi3.xbank.xcrv.1))
+  setplot $work
   let total = {$result}.probe
   foreach name vint vn gate rangeh filter a1 ibr ibv ibt
     let at_$name = {$result}.ripple_$name
   end
+
   * the range copies take VINT's share into node B only when their switch is on
   foreach k 1 2 3
     let bank_$k = {$result}.plate_$k + $range * {$result}.copy_$k
   end
+  destroy $result
   foreach source $supplies
     alter $source acmag = 0
   end
@@ -143,16 +152,17 @@ foreach range 0 1
   foreach source $supplies
     alter $source acmag = 1
     ac lin 1 1e6 1e6
+    set result = $curplot
     let probe = v(out)
     let ripple_a1 = i(vba1)
     let ripple_vint = v(vint)
     let ripple_vn = v(vn)
-    set result = $curplot
-    setplot const
+    setplot $work
     let out_$source = {$result}.probe
     let a1_$source = {$result}.ripple_a1
     let vint_$source = {$result}.ripple_vint
     let vn_$source = {$result}.ripple_vn
+    destroy $result
     alter $source acmag = 0
   end
 
@@ -160,6 +170,7 @@ foreach range 0 1
   foreach source $tests
     alter $source acmag = 1
     ac lin 1 1e6 1e6
+    set result = $curplot
     let probe = v(out)
     let drive_vbint1 = v(vint1)
     let drive_vbint2 = v(vint2)
@@ -175,9 +186,9 @@ foreach range 0 1
     let drive_iib1 = 1
     let drive_iib2 = 1
     let drive_iib3 = 1
-    set result = $curplot
-    setplot const
+    setplot $work
     let gain_$source = {$result}.probe / {$result}.drive_$source
+    destroy $result
     alter $source acmag = 0
   end
 
@@ -202,23 +213,24 @@ foreach range 0 1
   let via_en = out_vsen
   let via_bankpin = out_vsbank
   let entries = via_vint1 + via_vint2 + via_vint3 + via_vn + via_rangeh1 + via_rangeh2 + via_rangeh3 + via_a1 + via_ibt + via_itov + via_trim + via_en + via_bankpin
+  let rail_bias = out_vsbias + out_vsrail
   let blocks = out_vsbias + out_vsrail + out_vsvtoi + out_vsitov + out_vsen + out_vsrange + out_vstrim + out_vsbank
 
   * dB under full scale through the signal gain, the same ripple as current at S (90 uA peak for 0.5 V in),
   * and the phase against the whole filter's ripple
+  set paths = ( total blocks entries rail_bias out_vsbias out_vsrail out_vsvtoi out_vsitov out_vsen out_vsrange out_vstrim out_vsbank via_vint1 via_vint2 via_vint3 via_bank1 via_bank2 via_bank3 via_branch1 via_branch2 via_branch3 via_vn via_rangeh1 via_rangeh2 via_rangeh3 via_a1 via_ibt )
   let signal_gain = mag(signal)
-  echo "range $range signal gain $&signal_gain"
-  foreach name total blocks entries out_vsbias out_vsrail out_vsvtoi out_vsitov out_vsen out_vsrange out_vstrim out_vsbank via_vint1 via_vint2 via_vint3 via_bank1 via_bank2 via_bank3 via_branch1 via_branch2 via_branch3 via_vn via_rangeh1 via_rangeh2 via_rangeh3 via_a1 via_ibt
-    let db = 20 * log10(mag(signal) / mag($name))
-    let ua = 180 * mag($name / signal)
-    let deg = 180 / pi * cph($name / total)
-    echo "range $range $name rejection $&db dB at S $&ua uA/V phase $&deg deg"
+  foreach name $paths
+    let db_$name = 20 * log10(mag(signal) / mag($name))
+    let ua_$name = 180 * mag($name / signal)
+    let deg_$name = 180 / pi * cph($name / total)
   end
 
   * ripple on the lines between blocks, per volt of VDDA
   let vint_db = 20 * log10(mag(at_vint))
   let vint_rail_db = 20 * log10(mag(vint_vsrail))
   let vint_bias_db = 20 * log10(mag(vint_vsbias))
+  let vint_pair_db = 20 * log10(mag(vint_vsrail + vint_vsbias))
   let vn_db = 20 * log10(mag(at_vn))
   let vn_rail_db = 20 * log10(mag(vn_vsrail))
   let gate_db = 20 * log10(mag(at_gate))
@@ -230,12 +242,39 @@ foreach range 0 1
   let ibr_ua = 1e6 * mag(at_ibr)
   let ibv_ua = 1e6 * mag(at_ibv)
   let ibt_ua = 1e6 * mag(at_ibt)
-  echo "range $range VINT $&vint_db dB (rail alone $&vint_rail_db, bias alone $&vint_bias_db), VN $&vn_db dB (rail alone $&vn_rail_db), follower gate $&gate_db dB"
+  foreach k 1 2 3
+    let bank_ua_$k = 1e6 * mag(bank_$k)
+    let vint_to_b_$k = 1e6 * mag(bank_$k / at_vint)
+  end
+
+  * nothing is printed for a range until every figure of it has been read
+  set printed = ( signal_gain vint_db vint_rail_db vint_bias_db vint_pair_db vn_db vn_rail_db gate_db rangeh_db filter_db a1_ua a1_vtoi_ua a1_bias_ua ibr_ua ibv_ua ibt_ua bank_ua_1 bank_ua_2 bank_ua_3 vint_to_b_1 vint_to_b_2 vint_to_b_3 )
+  foreach name $paths
+    set printed = ( $printed db_$name ua_$name deg_$name )
+  end
+  foreach name $printed
+    if length($name) > 0
+    else
+      echo "range $range: $name could not be read, no figure is printed for this range"
+      quit 1
+    end
+  end
+
+  echo "range $range signal gain $&signal_gain"
+  foreach name $paths
+    unlet db ua deg
+    let db = db_$name
+    let ua = ua_$name
+    let deg = deg_$name
+    echo "range $range $name rejection $&db dB at S $&ua uA/V phase $&deg deg"
+  end
+  echo "range $range VINT $&vint_db dB (rail alone $&vint_rail_db, bias alone $&vint_bias_db, both $&vint_pair_db), VN $&vn_db dB (rail alone $&vn_rail_db), follower gate $&gate_db dB"
   echo "range $range RANGEH $&rangeh_db dB, integ2 RANGE gate after its filter $&filter_db dB"
   echo "range $range vtoi into A1 $&a1_ua uA/V (vtoi alone $&a1_vtoi_ua, bias alone $&a1_bias_ua), bias lines IBR $&ibr_ua IBV $&ibv_ua IBT $&ibt_ua uA/V"
   foreach k 1 2 3
-    let bank_ua = 1e6 * mag(bank_$k)
-    let vint_to_b = 1e6 * mag(bank_$k / at_vint)
+    unlet bank_ua vint_to_b
+    let bank_ua = bank_ua_$k
+    let vint_to_b = vint_to_b_$k
     echo "range $range integ$k bank current from VINT $&bank_ua uA/V of VDDA, $&vint_to_b uA per V of VINT"
   end
 end
