@@ -4,12 +4,12 @@ XMI IX IX VSSA VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, gm/id 11, long for matchi
 XMIC IB IB IX VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, self-biased cascode
 XMO PX IX VSSA VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, copy of XMI
 XMOC P IB PX VSSA sg13_hv_nmos w=3.5u l=1u    ; 10u, cascode, P follows VDDA so XMO must not see it
-XCX VDDA PX cap_cmim w=8u l=8u    ; 96 fF, its current cancels the bias cell's ripple in IB and the charging current of P
-XMPD P P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10u, long so that VINT moves little with VDDA
-XMPS1 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u into G, four copies of XMPD for 42u, under 0.25 V of headroom at ss_cold
-XMPS2 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
-XMPS3 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
-XMPS4 G P VDDA VDDA sg13_hv_pmos w=24u l=6u    ; 10.5u, as XMPS1
+XCX VDDA PX cap_cmim w=11.3u l=11.3u    ; 192 fF, its current cancels the bias cell's ripple in IB and the charging current of P, most of it the gate overlap of XMPS
+XMPD P P VDDA VDDA sg13_hv_pmos w=96u l=6u ng=4    ; 10u, four 24u fingers, long so that VINT moves little with VDDA
+XMPS1 G P VDDA VDDA sg13_hv_pmos w=96u l=6u ng=4    ; 10.5u into G, four copies of XMPD for 42u, vdsat 0.23 V at 15u so that 0.40 V of headroom at ss_bcs_hot keeps it saturated
+XMPS2 G P VDDA VDDA sg13_hv_pmos w=96u l=6u ng=4    ; 10.5u, as XMPS1
+XMPS3 G P VDDA VDDA sg13_hv_pmos w=96u l=6u ng=4    ; 10.5u, as XMPS1
+XMPS4 G P VDDA VDDA sg13_hv_pmos w=96u l=6u ng=4    ; 10.5u, as XMPS1
 
 * replica of one integrator branch under a replica follower, each follower under a cascode whose gate is VDDA filtered
 XMK1 VDDA GK DF1 DF1 sg13_hv_nmos w=28u l=0.45u ng=16    ; 42u, as XMF1 so that both drains sit alike, bulk on source in its own isolated p-well

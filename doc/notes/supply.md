@@ -143,3 +143,136 @@ Schematic with the extracted integ2, each `signoff sim signoff/hoyladder.toml BE
 | model_fc_20m, model_fc_5m | model, tt | 0.037, 0.393 % | |
 
 Start-up is 1.5 us longer than before at ss_hot, mostly VN's pole and GK's, and stays within the specification's 10 us with 7 us to spare. The filters and XCX add no current. VN's filter lowers the output noise slightly, because the rail's noise no longer reaches OUT above its pole.
+
+## Crossing ss_bcs_hot
+
+`make crossings` at 628048c (doc/crossings.md) ran the psrr bench at the crossings for the first time. At ss_bcs_hot (slow devices, fast passives, 3.0 V, 85 C) it read 30.47 dB in the 20 MHz range and 26.51 dB in the 5 MHz range, and psrr_20m_mm fell to 24.61 dB in one of its 8 samples, against the specification's 30 dB. Every locked corner read 42.8 dB or more.
+
+### Cause
+
+benches/blocks/supply_paths.sp no longer matched capbank after the triode zero (its bank probes named nodes of the older bank, and ngspice left stale values in the lines that used them). The deck now reads the present bank, prints the rail and the bias cell on one supply as well as apart, and stops without printing a range whose figures can't all be read. It was run at every corner with the codes that the psrr bench finds there (tt 12 and 13, ss_hot 5 and 7, ff_cold 21 and 22, ss_cold 20 and 22, ff_hot 12 and 13, ff_wcs 5 and 7, ss_bcs_hot 20 and 22 for the 20 MHz and 5 MHz ranges), on the circuit of 628048c with the repaired deck (`python3 -m hoyladder.spice supply_paths.sp --corner CORNER`, every cell as its schematic). Rejection in dB under full scale, ripple in dB of VDDA:
+
+20 MHz range:
+
+| path | tt | ss_hot | ff_cold | ss_cold | ff_hot | ff_wcs | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|
+| whole filter | 52.5 | 52.0 | 51.6 | 50.2 | 51.9 | 52.1 | 30.8 |
+| rail and bias supplies together | 63.7 | 64.5 | 59.1 | 53.6 | 60.2 | 70.2 | 31.0 |
+| rail supply alone | 57.4 | 60.9 | 56.4 | 55.2 | 56.7 | 62.0 | 31.5 |
+| bias supply alone | 57.3 | 61.9 | 54.9 | 54.5 | 55.8 | 65.1 | 51.7 |
+| vtoi supply | 55.3 | 55.7 | 52.7 | 51.0 | 56.3 | 54.8 | 55.9 |
+| itov supply | 57.8 | 57.2 | 58.3 | 58.4 | 57.1 | 57.2 | 57.9 |
+| VN into itov | 66.8 | 62.2 | 62.3 | 55.4 | 62.2 | 73.9 | 32.1 |
+| VINT ripple (dB of VDDA) | -49.9 | -45.6 | -48.6 | -43.0 | -48.0 | -52.2 | -22.8 |
+| VN ripple (dB of VDDA) | -67.8 | -63.2 | -63.3 | -56.3 | -63.4 | -74.9 | -33.1 |
+| follower gate G ripple (dB of VDDA) | -50.6 | -48.8 | -47.4 | -42.2 | -47.8 | -62.6 | -21.0 |
+
+5 MHz range:
+
+| path | tt | ss_hot | ff_cold | ss_cold | ff_hot | ff_wcs | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|
+| whole filter | 45.3 | 45.7 | 44.1 | 43.7 | 42.7 | 47.3 | 26.8 |
+| rail and bias supplies together | 62.9 | 64.0 | 54.8 | 49.3 | 59.3 | 75.1 | 27.6 |
+| rail supply alone | 56.7 | 59.3 | 52.5 | 51.1 | 55.9 | 58.4 | 28.2 |
+| bias supply alone | 56.6 | 58.5 | 50.7 | 50.3 | 54.9 | 58.9 | 48.1 |
+| vtoi supply | 55.3 | 55.7 | 52.7 | 51.0 | 56.3 | 54.8 | 55.9 |
+| itov supply | 57.5 | 56.8 | 57.9 | 58.0 | 56.7 | 56.8 | 57.5 |
+| RANGE level shifter | 44.3 | 45.3 | 42.9 | 43.7 | 42.7 | 45.7 | 41.2 |
+| VN into itov | 66.4 | 61.8 | 61.9 | 55.0 | 61.9 | 73.5 | 31.7 |
+| VINT ripple (dB of VDDA) | -49.8 | -45.5 | -48.5 | -42.9 | -47.9 | -52.2 | -22.8 |
+| VN ripple (dB of VDDA) | -67.8 | -63.2 | -63.3 | -56.3 | -63.4 | -74.9 | -33.1 |
+| follower gate G ripple (dB of VDDA) | -50.6 | -48.8 | -47.4 | -42.2 | -47.8 | -62.6 | -21.0 |
+
+At ss_bcs_hot the rail alone gives 31.5 and 28.2 dB, against 51 to 62 dB at every other corner, while the bias cell's own path is unchanged. The follower gate G carries -21 dB of the ripple, and VINT and VN follow it. XCX's cancellation is not the cause: the bias cell's share of VINT is -42.9 dB there, as at the locked corners.
+
+The cause is the headroom of the PMOS sources XMPS1 to XMPS4 that feed G. At ss_bcs_hot the constant-gm bias cell gives 15.0 uA on each output instead of 10 uA (fast resistors, and the heat lowers the mobility), the followers carry 1085 uA, and G rises to 0.410 V under VDDA at 3.0 V. Each 24/6 um source then has 0.011 V over its saturation voltage of 0.398 V, its drain conductance rises 26 times to 3.24 uS, and G follows VDDA through it. benches/blocks/rail_headroom.sp shows that it is the headroom alone: it adds a current to the rail's reference at one corner and prints the source's margin and the rail's ripple. At ss_hot, which has 0.189 V of margin as built, 5 uA more (15.8 uA) brings the margin to -0.018 V and the whole filter from 45.7 to 33.8 dB in the 5 MHz range, the failure of ss_bcs_hot at the corner where the psrr bench is run in CI. Design review case R8 had taken the follower's headroom at -40 C with fast resistors, and the hot case with fast resistors was not covered by a locked corner.
+
+### Attempt 1
+
+Each source into G (and the diode XMPD that they copy) became four 24/6 um fingers in parallel, four times the width at the same length and current, which lowers the saturation voltage from 0.398 V to 0.235 V at 15 uA (ss_bcs_hot). Their gate-drain overlap at P is four times larger, so XCX went from 96 fF to 192 fF (11.3 um square) to take the larger charging current of P. The rail draws the same current.
+
+The psrr bench on the whole filter (`signoff sim CONFIG psrr --corner CORNER --samples 0 -j 1 --out build/sim/psrr_a1rf_CORNER`, CONFIG signoff/hoyladder.toml at the locked corners and benches/crossings.toml at the crossings, with the extracted integ2, on the circuit that also carries the centred gain of doc/notes/gain.md), in dB for the 20 MHz and 5 MHz ranges:
+
+| corner | before (628048c) | attempt 1 |
+|---|---|---|
+| tt | 52.52, 45.37 | 55.01, 46.43 |
+| ss_hot | 51.89, 45.73 | 53.93, 47.24 |
+| ff_cold | 51.66, 44.20 | 53.76, 45.14 |
+| ss_cold | 50.27, 43.68 | 53.18, 45.71 |
+| ff_hot | 51.95, 42.78 | 55.91, 43.63 |
+| ff_wcs | 52.10, 47.44 | 53.10, 48.42 |
+| ss_bcs_hot | 30.47, 26.51 | 49.67, 39.10 |
+
+The same rail without the gain change (psrr_a1 runs at each corner) read within 0.6 dB of these. psrr_20m_mm at tt reads 49.20 dB at worst over its 8 samples (build/sim/psrr_a1rf_tt_8), and psrr_5m 44.20 to 49.72 dB in the same samples. The stretch figure of 40 dB holds at the four locked corners and at ff_hot and ff_wcs, and ss_bcs_hot reads 39.10 dB in the 5 MHz range.
+
+The path deck on this rail:
+
+20 MHz range:
+
+| path | tt | ss_hot | ff_cold | ss_cold | ff_hot | ff_wcs | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|
+| whole filter | 55.0 | 53.9 | 53.8 | 53.0 | 55.8 | 53.1 | 49.9 |
+| rail and bias supplies together | 68.0 | 67.6 | 72.6 | 63.3 | 74.8 | 65.7 | 51.7 |
+| rail supply alone | 56.5 | 59.9 | 56.7 | 59.7 | 56.7 | 60.8 | 60.9 |
+| bias supply alone | 59.2 | 64.4 | 56.4 | 56.0 | 57.6 | 68.1 | 52.0 |
+| vtoi supply | 55.3 | 55.7 | 52.7 | 51.0 | 56.3 | 54.8 | 56.0 |
+| itov supply | 58.5 | 57.9 | 58.9 | 59.1 | 57.8 | 57.9 | 58.6 |
+| VN into itov | 67.0 | 65.5 | 81.0 | 65.3 | 71.7 | 61.6 | 53.0 |
+| VINT ripple (dB of VDDA) | -58.5 | -54.6 | -60.7 | -51.2 | -76.9 | -48.5 | -42.4 |
+| VN ripple (dB of VDDA) | -67.3 | -65.8 | -81.3 | -65.5 | -72.2 | -62.0 | -53.4 |
+| follower gate G ripple (dB of VDDA) | -45.0 | -44.5 | -45.8 | -43.5 | -44.6 | -42.6 | -39.0 |
+
+5 MHz range:
+
+| path | tt | ss_hot | ff_cold | ss_cold | ff_hot | ff_wcs | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|
+| whole filter | 46.3 | 47.2 | 45.0 | 45.6 | 43.6 | 48.3 | 39.1 |
+| rail and bias supplies together | 67.4 | 67.7 | 67.2 | 58.3 | 74.2 | 63.3 | 47.9 |
+| rail supply alone | 55.8 | 57.4 | 52.6 | 55.4 | 55.8 | 56.0 | 56.8 |
+| bias supply alone | 58.4 | 60.1 | 52.0 | 51.5 | 56.6 | 60.5 | 48.2 |
+| vtoi supply | 55.3 | 55.7 | 52.7 | 51.0 | 56.3 | 54.8 | 56.0 |
+| itov supply | 58.1 | 57.5 | 58.6 | 58.7 | 57.4 | 57.5 | 58.2 |
+| RANGE level shifter | 44.3 | 45.3 | 42.9 | 43.7 | 42.7 | 45.7 | 41.2 |
+| VN into itov | 66.6 | 65.1 | 80.6 | 64.9 | 71.4 | 61.3 | 52.6 |
+| VINT ripple (dB of VDDA) | -58.9 | -54.8 | -60.2 | -51.0 | -76.0 | -48.6 | -42.3 |
+| VN ripple (dB of VDDA) | -67.3 | -65.8 | -81.3 | -65.5 | -72.2 | -62.0 | -53.4 |
+| follower gate G ripple (dB of VDDA) | -45.0 | -44.5 | -45.8 | -43.5 | -44.6 | -42.6 | -39.0 |
+
+The source's margin is 0.170 V at ss_bcs_hot, 0.238 V at ss_cold and 0.324 V at ss_hot (rail_headroom.sp at the psrr codes of the 5 MHz range, one run at each of those corners on this rail). At ss_bcs_hot a further 5 uA into the reference (20 uA, a third more) would take it to 0.015 V and the rejection to 25.7 dB, so the margin covers about a third more bias current than the hottest, fastest-resistor corner gives. benches/blocks/filter_op.sp solved the whole filter's operating point at both ranges, codes 0, 8, 16, 24 and 31 and both input common modes at all seven corners (140 in all) with gmin and source stepping and no transient fallback, and the least margin of the sources was the 0.170 V of ss_bcs_hot.
+
+The 30 dB does not rest on XCX. With XCX left out of the rail of attempt 1 (a scratch copy of the path deck, every cell as its schematic), the whole filter reads:
+
+20 MHz range:
+
+| path | tt | ss_hot | ff_cold | ss_cold | ff_hot | ff_wcs | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|
+| whole filter | 47.3 | 50.8 | 45.7 | 45.9 | 45.2 | 52.9 | 40.6 |
+| rail and bias supplies together | 47.7 | 52.1 | 44.9 | 44.1 | 46.0 | 55.3 | 40.7 |
+| rail supply alone | 50.3 | 54.4 | 47.4 | 46.7 | 48.6 | 57.5 | 43.4 |
+| bias supply alone | 59.2 | 64.4 | 56.4 | 56.0 | 57.6 | 68.1 | 52.0 |
+| vtoi supply | 55.3 | 55.7 | 52.7 | 51.0 | 56.3 | 54.8 | 56.0 |
+| itov supply | 58.5 | 57.9 | 58.9 | 59.1 | 57.8 | 57.9 | 58.6 |
+| VN into itov | 47.3 | 47.8 | 46.3 | 45.4 | 45.8 | 49.9 | 41.7 |
+| VINT ripple (dB of VDDA) | -33.7 | -32.9 | -34.3 | -33.4 | -33.4 | -33.7 | -31.8 |
+| VN ripple (dB of VDDA) | -47.6 | -48.1 | -46.5 | -45.6 | -46.3 | -50.2 | -42.1 |
+| follower gate G ripple (dB of VDDA) | -31.4 | -30.6 | -31.9 | -30.8 | -31.0 | -31.6 | -29.2 |
+
+5 MHz range:
+
+| path | tt | ss_hot | ff_cold | ss_cold | ff_hot | ff_wcs | ss_bcs_hot |
+|---|---|---|---|---|---|---|---|
+| whole filter | 40.3 | 43.9 | 36.8 | 36.9 | 38.2 | 45.9 | 33.4 |
+| rail and bias supplies together | 47.0 | 48.9 | 40.7 | 39.8 | 45.1 | 49.7 | 37.0 |
+| rail supply alone | 49.6 | 51.7 | 43.3 | 42.4 | 47.7 | 52.6 | 39.8 |
+| bias supply alone | 58.4 | 60.2 | 52.0 | 51.5 | 56.6 | 60.5 | 48.2 |
+| vtoi supply | 55.3 | 55.7 | 52.7 | 51.0 | 56.3 | 54.8 | 56.0 |
+| itov supply | 58.1 | 57.5 | 58.6 | 58.7 | 57.4 | 57.5 | 58.2 |
+| RANGE level shifter | 44.3 | 45.3 | 42.9 | 43.7 | 42.7 | 45.7 | 41.2 |
+| VN into itov | 47.0 | 47.4 | 45.9 | 45.0 | 45.4 | 49.5 | 41.3 |
+| VINT ripple (dB of VDDA) | -33.7 | -32.8 | -34.3 | -33.3 | -33.3 | -33.7 | -31.7 |
+| VN ripple (dB of VDDA) | -47.6 | -48.1 | -46.5 | -45.6 | -46.3 | -50.2 | -42.1 |
+| follower gate G ripple (dB of VDDA) | -31.4 | -30.6 | -31.9 | -30.8 | -31.0 | -31.6 | -29.2 |
+
+so 33.4 dB at worst (ss_bcs_hot, 5 MHz range) without any cancellation, and XCX adds 3 to 9 dB, which is what keeps the 40 dB stretch at the locked corners. What is left at ss_bcs_hot is the bias cell's ripple in IBR, which XCX cancels less well there because its cap_cmim is at the fast-passive value while the gate capacitance it answers is at the slow-device value. XCX must still be sized again from the extraction of the rail and the bias cell once they are drawn.
+
+Rows of attempt 1 run beside the psrr bench (schematic with the extracted integ2, `signoff sim signoff/hoyladder.toml BENCH --corner CORNER --samples 0 -j 1`, on the rail alone before the gain change): power 4.777 mW at tt (4.774 before), startup 2.81 us at tt and 3.31 us at ss_hot, tia_pm 53.20 deg at ss_cold, dr_20m and dr_5m 57.21 and 61.50 dB at ss_hot. Every locked row with the final circuit is in the README's table from the `.ci/run` that closed this work, and the crossings in doc/crossings.md.
