@@ -70,9 +70,13 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
      - Serious
      - The locked ss_cold corner has fast passives. Integrator devices sit near gm/ID 12. The follower and
        its replica each sit under an NMOS cascode with its drain on VDDA, which costs headroom above VINT
-       but not at the follower's gate.
+       but not at the follower's gate. The same case at 85 C (fast resistors, slow devices, 3.0 V) left the
+       PMOS sources into the follower gate 0.011 V over saturation and the supply rejection at 26.5 dB; they
+       are now four fingers each, with 0.170 V of margin there (``doc/notes/supply.md``).
      - ``stab`` prints VDDA minus the follower gate and the drain-source margin of the follower and of its
        cascode over their saturation voltages. Rows ``fc_20m`` and ``psrr_20m`` at ss_cold.
+       ``make crossings`` runs psrr at ss_bcs_hot, and ``benches/blocks/rail_headroom.sp`` and
+       ``benches/blocks/filter_op.sp`` print the sources' margin.
    * - R9
      - With DVDD absent the EN shifter keeps its power-up state.
      - Serious

@@ -115,7 +115,21 @@ The loss is under 1 dB in the 5 MHz range at every corner (0.85 dB at worst). In
 
 ### Start-up and the EN and DVDD order
 
-The bias cell and the filter settle within 3.0 us of EN rising, or of the end of a VDDA ramp with EN high (startup, within 1 % of full scale). Without DVDD the level shifters hold ENH at 0, so VDDA may come first: the filter then draws 1.8 to 2.9 uA and OUT stays at VSSA. Raise DVDD, set RANGE and TRIM, then raise EN. A change of RANGE or TRIM needs no restart. The range switch's gate is filtered with a time constant of about 1.6 us (200 kOhm and 8 pF), which delays a change of RANGE; that delay was not simulated.
+The bias cell and the filter settle within 3.0 us of EN rising, or of the end of a VDDA ramp with EN high (startup, within 1 % of full scale). Without DVDD the level shifters hold ENH at 0, so VDDA may come first: the filter then draws 1.8 to 2.9 uA and OUT stays at VSSA. Raise DVDD, set RANGE and TRIM, then raise EN. A change of RANGE or TRIM needs no restart.
+
+### Mode changes
+
+A change of RANGE, a change of TRIM and the end of a VDDA ramp with EN high each leave OUT settling for some microseconds. The range switch's gate is filtered with a time constant of about 1.6 us (200 kOhm and 8 pF), and the triode zeros' gates with about 2 us (1 MOhm and 2 pF), so a RANGE edge takes longest. The table gives the time from the event until a quarter-scale tone at 1 MHz and one at 0.9 of the new range's ripple edge (16.43 MHz or 4.11 MHz), applied together, stay within 0.1 dB of their settled amplitude. The TRIM step is from code 16 to the corner's trimmed code in the 20 MHz range (13 at tt, 6 at ss_hot), and the VDDA ramp rises from 0 V to the corner's supply in 2 us with EN and DVDD already high.
+
+| event | tt, 1 MHz (us) | tt, edge tone (us) | ss_hot, 1 MHz (us) | ss_hot, edge tone (us) |
+|---|---|---|---|---|
+| RANGE 0 to 1 (20 to 5 MHz) | 2.15 | 2.59 | 2.97 | 3.92 |
+| RANGE 1 to 0 (5 to 20 MHz) | 4.98 | 4.37 | 5.49 | 4.89 |
+| TRIM 16 to the trimmed code, 20 MHz range | 0.49 | 0.42 | 0.54 | 0.52 |
+| end of the VDDA ramp, 20 MHz range | 2.48 | 1.67 | 2.98 | 2.32 |
+| end of the VDDA ramp, 5 MHz range | 2.53 | 2.03 | 3.05 | 3.03 |
+
+Allow 6 us after a RANGE edge and 1 us after a TRIM change before the output is used. The figures are `python3 -m hoyladder.settling --corner CORNER` (benches/blocks/mode_settling.sp, every block as its schematic, about 13 CPU minutes a corner) on the circuit of commit 89a4a9a. The amplitude of each tone is fitted in windows of one period of the 1 MHz tone that slide by 50 ns, against the mean of the record's last 6 us, which ends 26 us after the event.
 
 ### Trim at test
 
