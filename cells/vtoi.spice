@@ -35,7 +35,7 @@ XMNV2 VCM VCN VSSA VSSA sg13_hv_nmos w=0.5u l=2.6u $ 5.5u, triode, sets the core
 
 * one tail into the middle of the degeneration, so its noise and ripple are common mode
 XMT M BP0 VDDA VDDA sg13_hv_pmos w=110u l=0.45u ng=22 $ 115u, gm/id 10, short and wide, it keeps 0.27 v at 1.6 v common mode and ss_cold
-XRP M XP VSSA rppd w=1u l=21.5u b=0 $ 5.6k, the itov feedback unit, so gain tracks
+XRP M XP VSSA rppd w=1u l=21.5u b=0 $ 5.6k, the width of the itov feedback resistor, so gain tracks
 XRN M XN VSSA rppd w=1u l=21.5u b=0 $ 5.6k unit
 XCD XP XN cap_cmim w=4u l=4u $ 25f, a zero near 570 mhz that offsets the mirror's lag at 20 mhz
 

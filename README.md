@@ -11,7 +11,7 @@ bias -> IB -> rail -> VINT (integrators), VN (itov reference)
 DVDD pins EN, RANGE, TRIM[4:0] -> lshift -> ENH, RANGEH, TRIMH[4:0] at VDDA level
 ```
 
-Full scale is 90 uA peak of signal current at the summing node S, which itov turns into 0.5 V peak at OUT through 5.6 kOhm. The ladder is node-scaled: node B of integ1 works at the scale of the input current Is, integ2's at twice it and integ3's at 1.8 times, and each integrator's capacitor follows from its own copy's gm (C = g Gm / wc). Every device whose gate sits on a node B repeats one long unit finger (b, 1.75/1.2 um NMOS and 4.2/0.8 um PMOS) at gm/ID 8, so copy ratios are finger counts. The B diode and feedback pairs, which only hold node B and cancel its conductance, are one or two units against copies of six to eighteen, and the node-A devices repeat a short unit (a) so that the node-A pole stays near 0.8 GHz (0.76 GHz in integ1 at tt, from the model's block runs). Each integrating capacitor is a bank between node B and the rails with 0.44 of its value returned to VINT, behind a series resistance whose zero offsets the node-A pole and the copies' delays: a small rppd resistor (0.2 ns) in integ2, and in integ1 and integ3 an rppd part (0.1 ns) in series with an NMOS in triode (0.28 ns at tt) whose resistance grows with temperature and in the slow corner as those delays do (doc/notes/ripple.md). Node B of integ3 works at 1.5 times the admittance of the unscaled node, which lowers its swing at full scale (doc/notes/linearity.md), and integ1 and integ3 each have an NMOS device from VINT that returns the signal current that the unbalanced ends of the ladder draw from VINT. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch. integ2 is drawn and every whole-filter row is taken with its extracted netlist.
+Full scale is 90 uA peak of signal current out of vtoi, which the ladder delivers to the summing node S at 0.94 of its value (the loss of its node-A mirrors and copies, doc/notes/gain.md), and itov turns it into 0.5 V peak at OUT through 6.05 kOhm. The ladder is node-scaled: node B of integ1 works at the scale of the input current Is, integ2's at twice it and integ3's at 1.8 times, and each integrator's capacitor follows from its own copy's gm (C = g Gm / wc). Every device whose gate sits on a node B repeats one long unit finger (b, 1.75/1.2 um NMOS and 4.2/0.8 um PMOS) at gm/ID 8, so copy ratios are finger counts. The B diode and feedback pairs, which only hold node B and cancel its conductance, are one or two units against copies of six to eighteen, and the node-A devices repeat a short unit (a) so that the node-A pole stays near 0.8 GHz (0.76 GHz in integ1 at tt, from the model's block runs). Each integrating capacitor is a bank between node B and the rails with 0.44 of its value returned to VINT, behind a series resistance whose zero offsets the node-A pole and the copies' delays: a small rppd resistor (0.2 ns) in integ2, and in integ1 and integ3 an rppd part (0.1 ns) in series with an NMOS in triode (0.28 ns at tt) whose resistance grows with temperature and in the slow corner as those delays do (doc/notes/ripple.md). Node B of integ3 works at 1.5 times the admittance of the unscaled node, which lowers its swing at full scale (doc/notes/linearity.md), and integ1 and integ3 each have an NMOS device from VINT that returns the signal current that the unbalanced ends of the ladder draw from VINT. Five binary units are switched at their bottom plates by TRIM, and RANGE connects three more copies of the bank through a top-plate switch. integ2 is drawn and every whole-filter row is taken with its extracted netlist.
 
 ## Results
 
