@@ -18,65 +18,67 @@ Full scale is 90 uA peak of signal current out of vtoi, which the ladder deliver
 The table lists every row of signoff/hoyladder.toml. Each whole-filter figure is simulated with the extracted integ2 and every other block as its schematic (kit junction areas and estimated wire loads); signoff's own tables call these runs schematic. Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models, each trimmed as a die is. Stretch rows gate nothing. The model rows compare hoyladder/model.py, fitted from block runs at the same corner, with the transistors (doc/notes/model.md).
 
 <!-- results table, written by python3 -m hoyladder.tables from signoff's spec/values.csv -->
-From the `.ci/run` of 2026-12-24 on a clean clone at commit d6852a9 (8 cores, 817 s, SIGNOFF OPEN for hoyladder with the fault integ1_own_copy on the pending list, SIGNOFF PASS for integ2).
+From the `.ci/run` of 2026-12-24 on a clean clone at commit 7ae1c71 (8 cores, 820 s, SIGNOFF OPEN for hoyladder with the faults integ_feedback_drain and integ1_own_copy on the pending list, SIGNOFF PASS for integ2).
 
 | row | limit | unit | worst | margin | at | least | greatest | status |
 |---|---|---|---|---|---|---|---|---|
-| func_tt | -1 to 1 | dB | -0.67 | 0.33 | tt | -0.67 | -0.67 | met |
-| func | -1 to 1 | dB | -0.7127 | 0.2873 | ss_hot | -0.7127 | -0.6192 | met |
-| ripple_20m | at most 1.5 | dB | 1.053 | 0.4471 | ss_cold | 1.007 | 1.053 | met |
-| ripple_5m | at most 1.5 | dB | 1.018 | 0.4824 | ss_hot | 0.9963 | 1.018 | met |
-| ripple_20m_mm | at most 1.5 | dB | 1.142 | 0.3585 | tt sample 7 | 1.021 | 1.142 | met |
-| ripple_5m_mm | at most 1.5 | dB | 1.117 | 0.3835 | tt sample 7 | 1.001 | 1.117 | met |
-| ripple_20m_stretch | at most 1 | dB | 1.053 | -0.05289 | ss_cold | 1.007 | 1.053 | stretch missed |
-| ripple_5m_stretch | at most 1 | dB | 1.018 | -0.01765 | ss_hot | 0.9963 | 1.018 | stretch missed |
-| fc_20m | at most 5 | % | 1.663 | 3.337 | ff_cold | 0.6778 | 1.663 | met |
-| fc_5m | at most 5 | % | 2.442 | 2.558 | ss_hot | 0.3147 | 2.442 | met |
-| fc_20m_mm | at most 5 | % | 2.529 | 2.471 | tt sample 5 | 0.8426 | 2.529 | met |
-| fc_5m_mm | at most 5 | % | 2.686 | 2.314 | tt sample 5 | 0.6349 | 2.686 | met |
-| span_20m | at least 30 | % | 32.46 | 2.463 | ff_cold | 32.46 | 33.22 | met |
-| span_5m | at least 30 | % | 34.28 | 4.285 | ff_cold | 34.28 | 34.78 | met |
-| untrimmed_20m | none | % | -24.97 |  | ss_hot | -24.97 | 10.16 | reported |
-| untrimmed_5m | none | % | -22.43 |  | ss_hot | -22.43 | 13.7 | reported |
-| atten_20m | at least 30 | dB | 35.42 | 5.422 | ss_cold | 35.42 | 35.89 | met |
-| atten_5m | at least 30 | dB | 36.34 | 6.339 | tt | 36.34 | 36.98 | met |
-| psrr_20m | at least 30 | dB | 50.27 | 20.27 | ss_cold | 50.27 | 52.52 | met |
-| psrr_5m | at least 30 | dB | 43.68 | 13.68 | ss_cold | 43.68 | 45.73 | met |
-| psrr_20m_mm | at least 30 | dB | 48.28 | 18.28 | tt sample 1 | 48.28 | 56.39 | met |
-| psrr_20m_stretch | at least 40 | dB | 50.27 | 10.27 | ss_cold | 50.27 | 52.52 | stretch met |
-| psrr_5m_stretch | at least 40 | dB | 43.68 | 3.683 | ss_cold | 43.68 | 45.73 | stretch met |
-| thd | at most -40 | dBc | -49.37 | 9.37 | ss_cold | -51.31 | -49.37 | met |
-| thd_mm | at most -40 | dBc | -45.92 | 5.922 | tt sample 5 | -52.03 | -45.92 | met |
-| dr_20m | at least 54 | dB | 57.22 | 3.215 | ss_hot | 57.22 | 59.48 | met |
-| dr_5m | at least 54 | dB | 61.48 | 7.482 | ss_hot | 61.48 | 63.08 | met |
-| power | at most 5 | mW | 4.774 | 0.2257 | tt | 4.774 | 4.774 | met |
-| tia_pm | at least 45 | deg | 53.2 | 8.198 | ss_cold | 53.2 | 58.89 | met |
-| startup | at most 10 | us | 3.003 | 6.997 | ss_hot | 2.011 | 3.003 | met |
-| startup_mm | at most 10 | us | 2.573 | 7.427 | tt sample 5 | 2.453 | 2.573 | met |
-| model_fc_20m | at most 3 | % | 0.1916 | 2.808 | ss_hot | 0.0108 | 0.1916 | met |
-| model_fc_5m | at most 3 | % | 0.5954 | 2.405 | tt | 0.4545 | 0.5954 | met |
-| tia_pm_mm | at least 45 | deg | 56 | 11 | tt sample 8 | 56 | 58.09 | met |
-| adc_loss_stretch | at most 1 | dB | 8.596 | -7.596 | ss_hot | 0.3654 | 8.596 | stretch missed |
+| func_tt | -1 to 1 | dB | 0.03379 | 0.9662 | tt | 0.03379 | 0.03379 | met |
+| func | -1 to 1 | dB | 0.0849 | 0.9151 | ss_cold | -0.02012 | 0.0849 | met |
+| ripple_20m | at most 1.5 | dB | 1.053 | 0.4466 | ss_cold | 1.005 | 1.053 | met |
+| ripple_5m | at most 1.5 | dB | 1.017 | 0.4828 | ss_hot | 0.996 | 1.017 | met |
+| ripple_20m_mm | at most 1.5 | dB | 1.145 | 0.3554 | tt sample 7 | 1.024 | 1.145 | met |
+| ripple_5m_mm | at most 1.5 | dB | 1.117 | 0.3835 | tt sample 7 | 1.004 | 1.117 | met |
+| ripple_20m_stretch | at most 1 | dB | 1.053 | -0.05345 | ss_cold | 1.005 | 1.053 | stretch missed |
+| ripple_5m_stretch | at most 1 | dB | 1.017 | -0.01725 | ss_hot | 0.996 | 1.017 | stretch missed |
+| fc_20m | at most 5 | % | 1.567 | 3.433 | ff_cold | 0.7589 | 1.567 | met |
+| fc_5m | at most 5 | % | 2.378 | 2.622 | ss_hot | 0.2576 | 2.378 | met |
+| fc_20m_mm | at most 5 | % | 2.647 | 2.353 | tt sample 5 | 1.033 | 2.647 | met |
+| fc_5m_mm | at most 5 | % | 2.646 | 2.354 | tt sample 5 | 0.832 | 2.646 | met |
+| span_20m | at least 30 | % | 32.47 | 2.472 | ff_cold | 32.47 | 33.23 | met |
+| span_5m | at least 30 | % | 34.29 | 4.287 | ff_cold | 34.29 | 34.79 | met |
+| untrimmed_20m | none | % | -24.87 |  | ss_hot | -24.87 | 10.23 | reported |
+| untrimmed_5m | none | % | -22.35 |  | ss_hot | -22.35 | 13.74 | reported |
+| atten_20m | at least 30 | dB | 35.35 | 5.355 | ss_cold | 35.35 | 35.83 | met |
+| atten_5m | at least 30 | dB | 36.32 | 6.321 | tt | 36.32 | 36.95 | met |
+| psrr_20m | at least 30 | dB | 53.18 | 23.18 | ss_cold | 53.18 | 55.01 | met |
+| psrr_5m | at least 30 | dB | 45.14 | 15.14 | ff_cold | 45.14 | 47.24 | met |
+| psrr_20m_mm | at least 30 | dB | 49.2 | 19.2 | tt sample 1 | 49.2 | 65.6 | met |
+| psrr_20m_stretch | at least 40 | dB | 53.18 | 13.18 | ss_cold | 53.18 | 55.01 | stretch met |
+| psrr_5m_stretch | at least 40 | dB | 45.14 | 5.142 | ff_cold | 45.14 | 47.24 | stretch met |
+| thd | at most -40 | dBc | -49.39 | 9.386 | ss_cold | -51.33 | -49.39 | met |
+| thd_mm | at most -40 | dBc | -45.91 | 5.91 | tt sample 5 | -52.07 | -45.91 | met |
+| dr_20m | at least 54 | dB | 56.57 | 2.575 | ss_hot | 56.57 | 58.85 | met |
+| dr_5m | at least 54 | dB | 60.88 | 6.878 | ss_hot | 60.88 | 62.52 | met |
+| power | at most 5 | mW | 4.777 | 0.2232 | tt | 4.777 | 4.777 | met |
+| tia_pm | at least 45 | deg | 52.51 | 7.51 | ss_cold | 52.51 | 58.26 | met |
+| startup | at most 10 | us | 3.311 | 6.689 | ss_hot | 2.354 | 3.311 | met |
+| startup_mm | at most 10 | us | 2.945 | 7.055 | tt sample 5 | 2.772 | 2.945 | met |
+| model_fc_20m | at most 3 | % | 0.1736 | 2.826 | ss_hot | 0.01121 | 0.1736 | met |
+| model_fc_5m | at most 3 | % | 0.5878 | 2.412 | tt | 0.4552 | 0.5878 | met |
+| tia_pm_mm | at least 45 | deg | 55.34 | 10.34 | tt sample 8 | 55.34 | 57.39 | met |
+| adc_loss_stretch | at most 1 | dB | 9.067 | -8.067 | ss_hot | 0.7175 | 9.067 | stretch missed |
 <!-- end of results table -->
 
 The full run, every figure at every corner and the mismatch samples, is in `build/signoff/hoyladder/report.json` after `make test`. What is not met or not built yet is listed with its reason in `signoff/pending`, which CI prints.
 
-Reported beside the rows, from the benches' logs of the same `.ci/run` at d6852a9 (schematic with the extracted integ2):
+Reported beside the rows, from the benches' logs of the same `.ci/run` at 7ae1c71 (schematic with the extracted integ2):
 
 | figure | tt | ss_hot | ff_cold | ss_cold |
 |---|---|---|---|---|
-| THD of a full-scale tone at 0.93 of the ripple edge, 20 MHz range (dBc) | -52.8 | -45.8 | -41.5 | -42.3 |
-| the same in the 5 MHz range (dBc) | -48.8 | -46.5 | -40.4 | -41.6 |
-| THD of a full-scale 1 MHz tone, 20 MHz range (dBc) | -43.2 | -42.9 | -42.5 | -42.7 |
-| THD of a full-scale 1 MHz tone, 5 MHz range (dBc) | -41.7 | -40.0 | -39.3 | -39.0 |
-| integ1 A side, peak over quiescent current at the 20 MHz edge tone | 2.65 (103 of 38.9 uA) | 2.53 | 2.67 | 2.90 |
-| integ3 A side, peak over quiescent current at the 20 MHz edge tone | 2.76 (172 of 62.0 uA) | 2.64 | 2.78 | 3.01 |
-| OUT at rest (V) | 0.825 | 0.866 | 0.782 | 0.890 |
+| THD of a full-scale tone at 0.93 of the ripple edge, 20 MHz range (dBc) | -52.9 | -45.5 | -41.6 | -42.4 |
+| the same in the 5 MHz range (dBc) | -48.8 | -46.5 | -40.5 | -41.6 |
+| THD of a full-scale 1 MHz tone, 20 MHz range (dBc) | -43.2 | -43.0 | -42.5 | -42.7 |
+| THD of a full-scale 1 MHz tone, 5 MHz range (dBc) | -41.7 | -40.1 | -39.3 | -39.0 |
+| integ1 A side, peak over quiescent current at the 20 MHz edge tone | 2.65 (103 of 39.0 uA) | 2.53 | 2.67 | 2.89 |
+| integ3 A side, peak over quiescent current at the 20 MHz edge tone | 2.76 (172 of 62.1 uA) | 2.64 | 2.78 | 3.01 |
+| OUT at rest (V) | 0.826 | 0.866 | 0.781 | 0.890 |
 | T of integ1 / integ3 (stab) | 0.986 / 0.963 | 0.984 / 0.964 | 0.980 / 0.946 | 1.003 / 0.979 |
 
-The full-scale tones are those of the noise bench, which voids its dynamic range when a full-scale tone comes out more than 0.5 dB off its small-signal gain; the edge tone meets the aim of -40 dBc at every corner (doc/notes/linearity.md), and the full-scale 1 MHz tone of the 5 MHz range, which no row or aim bounds, reads -39.0 dBc at ss_cold. integ2's branches are not probed, because its extracted netlist has no device names. Over the 8 mismatch samples at tt, OUT at rest spreads from 0.787 to 0.864 V (sigma 21 mV, startup_mm runs), and T of integ1 and integ3 from 0.944 to 1.016 and from 0.930 to 1.001 (sigma 0.024 and 0.021, tia_pm_mm runs). The crossings outside CI are recorded in doc/crossings.md, on the circuit before this README's run.
+The full-scale tones are those of the noise bench, which voids its dynamic range when a full-scale tone comes out more than 0.5 dB off its small-signal gain; the edge tone meets the aim of -40 dBc at every corner (doc/notes/linearity.md), and the full-scale 1 MHz tone of the 5 MHz range, which no row or aim bounds, reads -39.0 dBc at ss_cold. integ2's branches are not probed, because its extracted netlist has no device names. Over the 8 mismatch samples at tt, OUT at rest spreads from 0.785 to 0.867 V (sigma 23 mV, startup_mm runs), and T of integ1 and integ3 from 0.944 to 1.016 and from 0.930 to 1.000 (sigma 0.024 and 0.021, tia_pm_mm runs).
 
-The output into a sampling ADC input (a kit MOS track switch and 1 pF reset while converting, 80 MS/s and 20 MS/s) is printed by the adc bench. In the 5 MHz range the SNDR lost against the static 1 pF is under 0.85 dB at every corner; in the 20 MHz range it reaches 8.6 dB at ss_hot in the CI set (`.ci/run` at d6852a9) and up to 12.9 dB at tt in the full set (`make adc` at 2c86cd2), against a static run whose own SNDR at the band edge is 47 to 62 dB; all schematic with the extracted integ2. That aim (under 1 dB) is not met after three attempts and stands in signoff/pending (doc/notes/itov.md, doc/datasheet.md).
+The crossings that the specification's ranges allow beside the locked corners (ff_hot, ff_wcs and ss_bcs_hot) are run by `make crossings` outside CI, with every bench that a row reads, and recorded in doc/crossings.md on the circuit of this run. Every bound row holds at all three. Supply rejection there reads 39.1 dB at worst (ss_bcs_hot, 5 MHz range), after the rail's sources into the follower gate were widened for their headroom with fast resistors at 85 C, where the circuit before read 26.5 dB (doc/notes/supply.md).
+
+The output into a sampling ADC input (a kit MOS track switch and 1 pF reset while converting, 80 MS/s and 20 MS/s) is printed by the adc bench. In the CI set of this run (the 20 MHz edge tone reset to VSSA) the SNDR lost against the static 1 pF is 0.72 dB at ss_cold, 3.43 dB at ff_cold, 8.07 dB at tt and 9.07 dB at ss_hot, schematic with the extracted integ2. With every tone and both reset cases (`make adc ADC_SET=full` at each corner, the same commit) the 5 MHz range loses 0.91 dB at worst, and the 20 MHz range up to 13.7 dB (tt, 16.60 MHz, reset to the rest level) against a static run whose own SNDR at the band edge is 47.5 to 62.4 dB, with the sampled SNDR 42.0 dB at worst (ss_hot). That aim (under 1 dB) is not met after three attempts and stands in signoff/pending (doc/notes/itov.md, doc/datasheet.md).
 
 ![Trimmed response at tt, every block as its schematic (make plots)](doc/response.png)
 
@@ -93,7 +95,7 @@ The output into a sampling ADC input (a kit MOS track switch and 1 pF reset whil
 | RANGE | input | DVDD logic | 0 selects 20 MHz, 1 selects 5 MHz |
 | TRIM[4:0] | input | DVDD logic | cutoff trim, 16 is the nominal code, a higher code gives a lower cutoff |
 
-The passband gain is 0 dB nominal (-0.67 dB at tt in func, at code 16) and OUT sits at VN with no signal (0.825 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.8 to 2.9 uA over the corners (startup bench). These figures come from the `.ci/run` at d6852a9, schematic with the extracted integ2.
+The passband gain is 0 dB nominal (+0.03 dB at tt in func, at code 16, and -0.02 to +0.08 dB over the locked corners) and OUT sits at VN with no signal (0.826 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.8 to 2.9 uA over the corners (startup bench). These figures come from the `.ci/run` at 7ae1c71, schematic with the extracted integ2. After a change of RANGE the output settles within 5.5 us, after a change of TRIM within 0.6 us (doc/datasheet.md, mode changes).
 
 ## Blocks
 
@@ -110,11 +112,11 @@ The passband gain is 0 dB nominal (-0.67 dB at tt in func, at code 16) and OUT s
 | tia_amp, itov_fb, itov | cells/tia_amp.spice, cells/itov_fb.spice, cells/itov.spice | class-AB transimpedance output stage (100 uA idle output), its rppd and cap_cmim feedback network | 257 uA |
 | hoyladder | cells/hoyladder.spice | top-level wiring | 1447 uA in all, 4.77 mW |
 
-The currents are the mean current into each block's VDDA pin, and into each integrator's VINT pin, over the last 2 us of the power bench at tt, code 16, read in a scratch copy of the filter at commit 2c86cd2 with a 0 V source in each of those pins (schematic with the extracted integ2); the rail's line is its VDDA current less the integrators' VINT currents, and lshift draws 1 uA. Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
+The currents are the mean current into each block's VDDA pin, and into each integrator's VINT pin, over the last 2 us of the power bench at tt, code 16, read in a scratch copy of the filter at commit 2c86cd2 with a 0 V source in each of those pins (schematic with the extracted integ2); the rail's line is its VDDA current less the integrators' VINT currents, and lshift draws 1 uA. The wider sources of the rail and the longer feedback resistor of itov since then draw no current of their own, and the power bench reads 4.777 mW at tt in the `.ci/run` at 7ae1c71 against 4.774 mW before. Device sizes come from gm/ID tables that `make gmid` generates in ngspice (gmid/, L from 0.45 to 2 um at each locked corner). Design failures met on the way are described in doc/notes/, and the design review and the run that covers each of its cases are in doc/design_review.rst.
 
 ## Model
 
-hoyladder/model.py builds the filter's response from the parameters of each block, and the model bench fits them from block runs (benches/model_blocks.inc) at the corner and trim code of the whole-filter run beside it. Each integrator is a node A with its pole and feedthrough, a node B with its conductance and integrating capacitance behind the bank's series resistance, and output copies with their own delays. vtoi and itov's closed loop close the chain. In the `.ci/run` at d6852a9 the model's cutoff lies within 0.60 % of the transistors' (schematic with the extracted integ2) at the four corners in both ranges, and its dynamic range 0.22 to 0.35 dB above that of their .noise, as it leaves out the noise on VINT (doc/notes/model.md). hoyladder/tone.py runs the same ladder in the time domain with each block's static transfer from a DC sweep; in `make tone` at tt, on the circuit of 5ac4ab5, it gave about 10 dB less distortion at the band edge than the transistors (doc/tone.md, model); it was not run again on the present circuit. doc/datasheet.md is the reference manual for users of the IP.
+hoyladder/model.py builds the filter's response from the parameters of each block, and the model bench fits them from block runs (benches/model_blocks.inc) at the corner and trim code of the whole-filter run beside it. Each integrator is a node A with its pole and feedthrough, a node B with its conductance and integrating capacitance behind the bank's series resistance, and output copies with their own delays. vtoi and itov's closed loop close the chain. In the `.ci/run` at 7ae1c71 the model's cutoff lies within 0.59 % of the transistors' (schematic with the extracted integ2) at the four corners in both ranges, and its dynamic range 0.21 to 0.31 dB above that of their .noise, as it leaves out the noise on VINT (doc/notes/model.md). hoyladder/tone.py runs the same ladder in the time domain with each block's static transfer from a DC sweep; in `make tone` at tt, on the circuit of 5ac4ab5, it gave about 10 dB less distortion at the band edge than the transistors (doc/tone.md, model); it was not run again on the present circuit. doc/datasheet.md is the reference manual for users of the IP.
 
 ## Layout
 
@@ -140,28 +142,29 @@ Two commands do all the set-up on a fresh machine (the Python packages in requir
 | `make plots` | refreshes the committed doc/response.png, doc/trim_codes.png and doc/noise_spectrum.png (every block as its schematic) |
 | `make gds` | writes build/gds/integ2.gds from layout/integ2.py |
 | `make gmid` | regenerates the gm/ID tables in gmid/ |
-| `make crossings` | runs the crossing corners of benches/crossings.toml (doc/crossings.md) |
+| `make crossings` | runs every bench that a row reads, and five block decks, at the crossing corners of benches/crossings.toml, and fails on a bound row missed there (doc/crossings.md, about 140 CPU minutes) |
 | `make model-mismatch` | runs the model's block runs in 8 mismatch samples (doc/notes/model.md) |
 | `make adc ADC_CORNER=tt ADC_SET=full` | loads OUT with a sampling ADC input (kit MOS track switch, 1 pF cap_cmim, reset while converting) and prints the SNDR lost against the static 1 pF for every tone, reset case and range at one corner; CI runs the 20 MHz edge tone reset to VSSA alone (doc/notes/itov.md) |
+| `python3 -m hoyladder.settling --corner tt` | times the settling of OUT after a RANGE edge, a TRIM step and a VDDA ramp with EN high (benches/blocks/mode_settling.sp, about 13 CPU minutes a corner; doc/datasheet.md, mode changes) |
 | `make tone` | runs full-scale tones through the ladder model in the time domain and writes build/tone_spectrum.png (doc/tone.md); `make tone-plot` refreshes doc/tone_spectrum.png |
 
 The result tables of this README and of doc/datasheet.md are written by `python3 -m hoyladder.tables --run NAME` from build/signoff/hoyladder/spec/values.csv of a whole run.
 
 ## CPU time
 
-Each ngspice run is single-threaded. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last (`python3 -m hoyladder.cputime`), in the `.ci/run` of 2026-12-24 at commit d6852a9 on 8 cores, so it slightly understates runs that write their deck late. The adc bench runs the CI set (the 20 MHz edge tone reset to VSSA, 19 samples) at each corner; `make adc` with the full set takes about 30 CPU minutes a corner and stays outside CI. The three planted faults of hoyladder took a further 79 s of wall time and integ2's DRC, LVS, extraction, bench and fault about half a minute. The whole `.ci/run` took 817 s. The benches take 88.6 CPU minutes, 79.4 of them without the adc bench (against 101.9 in the `.ci/run` at 5ac4ab5, before adc), inside the plan's budget of about 100 for this variant and the aim of about 80 before adc (doc/design_review.rst, E3), about 45 minutes of benches on CI's 2 cores.
+Each ngspice run is single-threaded. The whole `.ci/run` of 2026-12-24 at commit 7ae1c71 took 820 s on 8 cores and 94.7 CPU minutes in all (/usr/bin/time around it, user and system time of every process: the installs, the GDS of integ2, the unit tests, every signoff run and its faults), which is about 48 minutes on CI's 2 cores. The time of each bench below is the sum, over its runs, of the time from a run's first file to its last (`python3 -m hoyladder.cputime`) in the same run. signoff writes a run's folder as soon as the run is queued, so a run that waited for a core reads long; their sum, 88.3 minutes, stays under the 94.7 minutes measured for the whole job. The adc bench runs the CI set (the 20 MHz edge tone reset to VSSA, 19 samples) at each corner; `make adc` with the full set takes about 30 CPU minutes a corner and stays outside CI. The three planted faults of hoyladder took a further 72 s of wall time and integ2's DRC, LVS, extraction, bench and fault about 25 s. The benches stay inside the plan's budget of about 100 CPU minutes for this variant (doc/design_review.rst, E3).
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| ac | 12 | 6.6 |
-| adc | 4 | 9.2 |
+| ac | 12 | 7.5 |
+| adc | 4 | 8.3 |
 | func | 4 | 4.9 |
-| model | 4 | 8.5 |
-| noise | 4 | 10.1 |
-| power | 1 | 0.2 |
-| psrr | 12 | 11.0 |
-| stab | 12 | 2.9 |
-| startup | 12 | 8.3 |
-| thd | 9 | 7.9 |
-| trim | 12 | 19.1 |
-| all | 86 | 88.6 |
+| model | 4 | 6.8 |
+| noise | 4 | 10.0 |
+| power | 1 | 0.3 |
+| psrr | 12 | 12.8 |
+| stab | 12 | 2.4 |
+| startup | 12 | 8.2 |
+| thd | 9 | 9.3 |
+| trim | 12 | 17.7 |
+| all | 86 | 88.3 |
