@@ -95,7 +95,7 @@ The output into a sampling ADC input (a kit MOS track switch and 1 pF reset whil
 | RANGE | input | DVDD logic | 0 selects 20 MHz, 1 selects 5 MHz |
 | TRIM[4:0] | input | DVDD logic | cutoff trim, 16 is the nominal code, a higher code gives a lower cutoff |
 
-The passband gain is 0 dB nominal (+0.03 dB at tt in func, at code 16, and -0.02 to +0.08 dB over the locked corners) and OUT sits at VN with no signal (0.826 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.8 to 2.9 uA over the corners (startup bench). These figures come from the `.ci/run` at 7ae1c71, schematic with the extracted integ2. After a change of RANGE the output settles within 5.5 us, after a change of TRIM within 0.6 us (doc/datasheet.md, mode changes).
+The passband gain is 0 dB nominal (+0.03 dB at tt in func, at code 16, and -0.02 to +0.08 dB over the locked corners) and OUT sits at VN with no signal (0.826 V at tt, startup bench). With DVDD absent and VDDA present, ENH is held at 0 by construction and the filter draws 1.8 to 2.9 uA over the corners (startup bench). These figures come from the `.ci/run` at 7ae1c71, schematic with the extracted integ2. After a change of RANGE or TRIM, leave the output unused for the times given in doc/datasheet.md, mode changes.
 
 ## Blocks
 
