@@ -6,7 +6,8 @@ through a concrete case, and the plan was changed before any circuit was drawn. 
 first review, C1 to C5 from a second reading of the plan, D1 to D6 from a review of the revised
 operating point that the first circuit's figures led to, and E1 to E4 from a review of the work beyond the
 specification (the sampling load, the drawn integ1 and integ3, and hoyladder_fd). The last column names the bench or run in this
-project that covers the case. A case marked open is also listed in ``signoff/pending``.
+project that covers the case. A case marked open is also listed in ``signoff/pending``. Case M1 comes from a later
+whole-filter run after a RANGE edge, not from a review of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -198,3 +199,9 @@ project that covers the case. A case marked open is also listed in ``signoff/pen
        ``signoff/pending`` (key ``review_E4``).
      - To come: ``make gds`` prints each cell's area (integ2 today: 0.117 mm2); the README lists them
        against the aims.
+   * - M1
+     - After RANGE 1 to 0, pull-downs act before the filtered top-plate switches open. OUT, held near VSSA,
+       is unsettled 6 us later at slow devices and passives, -40 C.
+     - Minor
+     - Datasheet allowance narrowed to tt, ss_hot.
+     - ``mode_settling.sp``; not run there.

@@ -121,7 +121,7 @@ The bias cell and the filter settle within 3.0 us of EN rising, or of the end of
 
 ### Mode changes
 
-A change of RANGE, a change of TRIM and the end of a VDDA ramp with EN high each disturb OUT for some microseconds. The range switch's gate is filtered with a time constant of about 1.6 us (200 kOhm and 8 pF), and the triode zeros' gates with about 2 us (1 MOhm and 2 pF), so a RANGE edge takes longest. After RANGE 1 to 0, OUT is first held near VSSA for some microseconds, because each bank's plate pull-down turns on before its filtered top-plate switch opens. The table gives the time from the event until a quarter-scale tone at 1 MHz and one at 0.9 of the new range's ripple edge (16.43 MHz or 4.11 MHz), applied together, stay within 0.1 dB of their settled amplitude. The TRIM step is from code 16 to the corner's trimmed code in the 20 MHz range (13 at tt, 6 at ss_hot), and the VDDA ramp rises from 0 V to the corner's supply in 2 us with EN and DVDD already high.
+A change of RANGE, a change of TRIM and the end of a VDDA ramp with EN high each disturb OUT. The range switch's gate is filtered with a time constant of about 1.6 us (200 kOhm and 8 pF), and the triode zeros' gates with about 2 us (1 MOhm and 2 pF), so a RANGE edge takes longest. After RANGE 1 to 0, OUT is first held near VSSA for some microseconds, because each bank's plate pull-down turns on before its filtered top-plate switch opens. The table gives the time from the event until a quarter-scale tone at 1 MHz and one at 0.9 of the new range's ripple edge (16.43 MHz or 4.11 MHz), applied together, stay within 0.1 dB of their settled amplitude. The TRIM step is from code 16 to the corner's trimmed code in the 20 MHz range (13 at tt, 6 at ss_hot), and the VDDA ramp rises from 0 V to the corner's supply in 2 us with EN and DVDD already high.
 
 | event | tt, 1 MHz (us) | tt, edge tone (us) | ss_hot, 1 MHz (us) | ss_hot, edge tone (us) |
 |---|---|---|---|---|
@@ -131,7 +131,7 @@ A change of RANGE, a change of TRIM and the end of a VDDA ramp with EN high each
 | end of the VDDA ramp, 20 MHz range | 2.48 | 1.67 | 2.98 | 2.32 |
 | end of the VDDA ramp, 5 MHz range | 2.53 | 2.03 | 3.05 | 3.03 |
 
-Allow 6 us after a RANGE edge and 1 us after a TRIM change at tt and ss_hot. With slow devices and slow passives at -40 C, OUT has not settled 6 us after RANGE 1 to 0, and takes longer at 3.6 V than at 3.0 V. The table's figures are `python3 -m hoyladder.settling --corner CORNER` (benches/blocks/mode_settling.sp, every block as its schematic, about 13 CPU minutes a corner) on the circuit of commit 89a4a9a. The amplitude of each tone is fitted in windows of one period of the 1 MHz tone that slide by 50 ns, against the mean of the record's last 6 us, which ends 26 us after the event.
+Allow 6 us after a RANGE edge and 1 us after a TRIM change at tt and ss_hot. With slow devices and slow passives at -40 C, OUT has not settled 6 us after RANGE 1 to 0, and takes longer at 3.6 V than at 3.0 V. That case comes from a transient of the whole filter (schematic with the extracted integ2, the trim code chosen at 3.3 V and 27 C and held) whose deck is not part of the project, so no allowance is given for it. The table's figures are `python3 -m hoyladder.settling --corner CORNER` (benches/blocks/mode_settling.sp, every block as its schematic, about 13 CPU minutes a corner) on the circuit of commit 89a4a9a. The amplitude of each tone is fitted in windows of one period of the 1 MHz tone that slide by 50 ns, against the mean of the record's last 6 us, which ends 26 us after the event.
 
 ### Trim at test
 
