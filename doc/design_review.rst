@@ -7,7 +7,7 @@ first review, C1 to C5 from a second reading of the plan, D1 to D6 from a review
 operating point that the first circuit's figures led to, and E1 to E4 from a review of the work beyond the
 specification (the sampling load, the drawn integ1 and integ3, and hoyladder_fd). The last column names the bench or run in this
 project that covers the case. A case marked open is also listed in ``signoff/pending``. Case M1 comes from a later
-whole-filter run after a RANGE edge, not from a review of the plan.
+whole-filter run after a RANGE edge (schematic with the extracted integ2), not from a review of the plan.
 
 .. list-table::
    :header-rows: 1
