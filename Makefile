@@ -5,7 +5,7 @@ CROSSING_BENCHES := func power stab startup psrr thd noise model adc
 CROSSING_SAMPLED := ac trim
 CROSSING_BLOCKS := bias_op lshift_tran vtoi_dc itov_ac ladder_ac
 
-.PHONY: all deps response plots gmid gds unit signoff test crossings model-mismatch tone tone-plot adc clean
+.PHONY: all deps response plots layout-plot gmid gds unit signoff test crossings model-mismatch tone tone-plot adc clean
 
 all: response
 
@@ -25,6 +25,10 @@ gmid: deps
 
 gds: deps
 	$(PYTHON) layout/integ2.py build/gds/integ2.gds
+
+# refreshes the committed picture of the drawn cell
+layout-plot: gds
+	$(PYTHON) layout/picture.py build/gds/integ2.gds doc/integ2_layout.png
 
 unit: deps
 	$(PYTHON) -m pytest -q tests

@@ -654,18 +654,27 @@ def build(path):
     edge = core_y + 2.0
     xmt = Row(edge, 1, fine(TOP_SWITCH_W / fingers_of(TOP_SWITCH_W)))
     xmt_x = core_box[2] + 2.5
-    top_switch = small_row(kit, sheet, xmt, "n", xmt_x, [(TOP_SWITCH_W / fingers_of(TOP_SWITCH_W), fingers_of(TOP_SWITCH_W), "B2", "CT", "RG")],
-                           ["B2"], ["CT"])[0]
-    for x_tap in (xmt_x - N_TAP_GAP - TAP_WIDTH, top_switch.x1 + N_TAP_GAP):
+    # XMT's 53 fingers span 44 um, more than twice the 20 um that latch-up rule LU.b allows from any part of N+Activ
+    # to a substrate tie, so it is drawn in two halves with a tie between them as well as one at each end
+    xmt_fingers = fingers_of(TOP_SWITCH_W)
+    xmt_finger = TOP_SWITCH_W / xmt_fingers
+    halves = []
+    for fingers in (xmt_fingers // 2, xmt_fingers - xmt_fingers // 2):
+        x = xmt_x if not halves else halves[-1].x1 + 2 * N_TAP_GAP + TAP_WIDTH
+        halves += small_row(kit, sheet, xmt, "n", x, [(xmt_finger, fingers, "B2", "CT", "RG")], ["B2"], ["CT"])
+    xmt_x1 = halves[-1].x1
+    bar(sheet, xmt, halves[0].pads[1], halves[1].pads[0])
+    xmt_taps = (xmt_x - N_TAP_GAP - TAP_WIDTH, halves[0].x1 + N_TAP_GAP, xmt_x1 + N_TAP_GAP)
+    for x_tap in xmt_taps:
         cell = kit.cell("ptap1", w=f"{TAP_WIDTH:g}u", l=f"{fine(xmt.height):g}u")
         sheet.place(cell, x_tap, edge)
         sheet.box("m1", x_tap + 0.08, 0.3, x_tap + TAP_WIDTH - 0.08, edge + xmt.height - 0.08)
     ct_track, b2_track = xmt.source_track(0), xmt.track(0)
-    track(sheet, xmt, 0, top_switch.x0, top_switch.x1 + 4.0, source=True)
-    track(sheet, xmt, 0, top_switch.x0, top_switch.x1)
+    track(sheet, xmt, 0, xmt_x, xmt_x1 + 4.0, source=True)
+    track(sheet, xmt, 0, xmt_x, xmt_x1)
 
     # pull-down and inverter nmos on one tie, inverter pmos in its own VDDA well above
-    small_x = top_switch.x1 + N_TAP_GAP + TAP_WIDTH + 3.0
+    small_x = xmt_x1 + N_TAP_GAP + TAP_WIDTH + 3.0
     small_tap = edge - N_TAP_GAP - TAP_WIDTH
     nrow = Row(edge, 1, PULLDOWN, "VSSA", N_TAP_GAP + TAP_WIDTH / 2)
     pulldown, inverter_n = small_row(kit, sheet, nrow, "n", small_x, [(PULLDOWN, 1, "CT", "VSSA", "RB"), (INVERTER_N, 1, "RB", "VSSA", "RANGEH")], ["CT", "RB"])
@@ -713,7 +722,7 @@ def build(path):
     sheet.via("m3", "m4", b2_x - 0.15, b2_y - 0.3, b2_x + 0.15, b2_y)
     sheet.box("m4", b2_x - 0.15, b2_y - 0.3, b2_x + 2.5, b2_y + 0.82)
     sheet.via("m4", "tm1", b2_x + 0.8, b2_y - 0.82, b2_x + 2.44, b2_y + 0.82)
-    xmt_up = top_switch.x0 + 2.0
+    xmt_up = xmt_x + 2.0
     sheet.via_at("m2", "m3", xmt_up, b2_track)
     sheet.box("m3", xmt_up - 0.15, b2_track, xmt_up + 0.15, b2_y)
     sheet.via("m3", "tm1", xmt_up - 0.82, b2_y - 0.82, xmt_up + 0.82, b2_y + 0.82)
@@ -819,21 +828,21 @@ def build(path):
     sheet.box("m2", 0.3, 0.3, width - 0.3, 0.9)
     sheet.via("m2", "m3", VSSA_SPINE - 0.3, 0.3, VSSA_SPINE + 0.3, 0.9)
     sheet.via("m2", "m3", vssa_x - 0.15, 0.3, vssa_x + 0.15, 0.9)
-    for x_tap in (xmt_x - N_TAP_GAP - TAP_WIDTH, top_switch.x1 + N_TAP_GAP):
+    for x_tap in xmt_taps:
         sheet.via("m1", "m2", x_tap + 0.1, 0.3, x_tap + 0.9, 0.9)
     sheet.box("m1", small_x - 0.9, 0.3, small_x - 0.1, small_tap + 0.5)
     sheet.via("m1", "m2", small_x - 0.9, 0.3, small_x - 0.1, 0.9)
-    ct_bend = top_switch.x1 + 3.8
+    ct_bend = xmt_x1 + 3.8
     sheet.via("m3", "m4", ct_bend - 0.15, ct_track - 0.15, ct_bend + 0.15, ct_track + 0.15)
     sheet.box("m4", ct_bend - 0.15, 1.2, ct_bend + 0.15, ct_track)
     sheet.box("m4", ct_bend - 0.15, 1.05, ct_x + 0.82, 1.35)
     sheet.via("m4", "tm1", ct_x - 0.82, 1.05, ct_x + 0.82, 2.69)
-    riser(sheet, top_switch.x1 + 3.8, [ct_track, nrow.track(0)])
-    sheet.box("m2", top_switch.x1 + 3.65, nrow.track(0) - 0.125, small_x, nrow.track(0) + 0.125)
+    riser(sheet, xmt_x1 + 3.8, [ct_track, nrow.track(0)])
+    sheet.box("m2", xmt_x1 + 3.65, nrow.track(0) - 0.125, small_x, nrow.track(0) + 0.125)
     rg_y = 4.0
-    sheet.box("m2", top_switch.pads[0] - 0.4, rg_y - 0.15, rg_x + 0.15, rg_y + 0.15)
+    sheet.box("m2", halves[0].pads[0] - 0.4, rg_y - 0.15, rg_x + 0.15, rg_y + 0.15)
     sheet.via_at("m2", "m3", rg_x, rg_y)
-    riser(sheet, top_switch.pads[0] - 0.25, [rg_y, xmt.gate_bar()])
+    riser(sheet, halves[0].pads[0] - 0.25, [rg_y, xmt.gate_bar()])
     sheet.box("m2", rg_end[0] - 0.15, rg_end[1] - 0.25, rg_end[0] + 0.15, rg_y)
     sheet.via("m1", "m2", rg_end[0] - 0.15, rg_end[1] - 0.25, rg_end[0] + 0.15, rg_end[1] + 0.25)
 

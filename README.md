@@ -141,6 +141,7 @@ Two commands do all the set-up on a fresh machine (the Python packages in requir
 |---|---|
 | `make plots` | refreshes the committed doc/response.png, doc/trim_codes.png and doc/noise_spectrum.png (every block as its schematic) |
 | `make gds` | writes build/gds/integ2.gds from layout/integ2.py |
+| `make layout-plot` | refreshes the committed doc/integ2_layout.png from build/gds/integ2.gds (layout/picture.py) |
 | `make gmid` | regenerates the gm/ID tables in gmid/ |
 | `make crossings` | runs every bench that a row reads, and five block decks, at the crossing corners of benches/crossings.toml, and fails on a bound row missed there (doc/crossings.md, about 140 CPU minutes) |
 | `make model-mismatch` | runs the model's block runs in 8 mismatch samples (doc/notes/model.md) |

@@ -8,13 +8,15 @@ counts follow its floor(w/10u) rule.
 
 ![integ2](integ2_layout.png)
 
+The picture is written by layout/picture.py from build/gds/integ2.gds (`make layout-plot`), in the kit's layer colours.
+
 ## Floorplan
 
 The cell is 261.3 um wide and 448.9 um tall (117,308 um2, as `make gds` prints it). From the bottom up it contains:
 
 | Band | Contents |
 |---|---|
-| Devices | core with both output copies in a substrate ring (88 by 33 um), the top-plate switch XMT, the pull-down XMPD, the static inverter, the rhigh filter resistor laid along the bottom |
+| Devices | core with both output copies in a substrate ring (88 by 33 um), the top-plate switch XMT in two halves with a substrate tie between them, the pull-down XMPD, the static inverter, the rhigh filter resistor laid along the bottom |
 | B2 and TB straps | TopMetal1 from the core's B2 riser over XMT's drain to the series rppd XRZ, and from XRZ's far head (TB) to the bank's channel, XCV and the piece of XCG |
 | Bank switches | XMS0 to XMS4 on one substrate tie under the bank array, their gate buses T0 to T4 below, their drain tracks U0 to U4 above |
 | Bank | XCV (to VINT), the remaining piece of XCG (to VSSA), and the unit array |
@@ -132,8 +134,9 @@ extracted wiring), so the drawn fixed part to VSSA is smaller by that wiring. Be
 
 LVS compares device kinds, sizes after parallel merging, and connectivity. It does not see the finger split of a device,
 the unit order, or whether a bottom plate is shared, so the common-centroid order and the dummies are held by the script
-alone. DRC is the kit's main and maximal decks, including latch-up distances and metal slits. Density and antenna rules
-are not run on the cell.
+alone. DRC is the kit's main and maximal decks, including metal slits. Density and antenna rules are not run on the
+cell. The decks' latch-up rule LU.b flags an N+Activ outside NWell only where no part of it lies within 20 um of a
+substrate tie, so the script alone keeps each part within 20 um (Kit rules met while drawing).
 
 At the testbench's operating point, the cancellation formula of benches/blocks/ladder_t.sp (T from the devices' gm and gds)
 gives a loss of 0.065 % at tt, 0.092 % at ss_hot, 0.079 % at ff_cold and -0.034 % at ss_cold (schematic). That is 0.05
@@ -157,6 +160,9 @@ drawn with these PCells alone, because its XMNB keeps its bulk on its source and
 
 ## Kit rules met while drawing
 
+- Each part of N+Activ outside NWell must lie within 20 um of a substrate tie (LU.b). XMT's 53 fingers span 44 um, so
+  it is drawn in two halves of 26 and 27 fingers, with a ptap1 between them as well as one at each end, each tied to
+  the VSSA line along the bottom. Each half ends in a CT source strip at the tie between them.
 - TopMetal1 space or notch (TM1.b) counts same-net gaps, so the channel between the two middle columns is filled with
   TopMetal1 between the plates rather than left as a strap beside them.
 - The cmim PCell's TopMetal1 inset follows its via grid (from -0.04 um at 73 um to 0.55 um at 26.3 um), so plate edges are
