@@ -652,16 +652,16 @@ def build(path):
     core_y = 9.0
     risers, ties, core_box = core(kit, sheet, x0, core_y)
     edge = core_y + 2.0
-    xmt = Row(edge, 1, fine(TOP_SWITCH_W / fingers_of(TOP_SWITCH_W)))
-    xmt_x = core_box[2] + 2.5
     # XMT's 53 fingers span 44 um, more than twice the 20 um that latch-up rule LU.b allows from any part of N+Activ
     # to a substrate tie, so it is drawn in two halves with a tie between them as well as one at each end
     xmt_fingers = fingers_of(TOP_SWITCH_W)
     xmt_finger = TOP_SWITCH_W / xmt_fingers
-    halves = []
-    for fingers in (xmt_fingers // 2, xmt_fingers - xmt_fingers // 2):
-        x = xmt_x if not halves else halves[-1].x1 + 2 * N_TAP_GAP + TAP_WIDTH
-        halves += small_row(kit, sheet, xmt, "n", x, [(xmt_finger, fingers, "B2", "CT", "RG")], ["B2"], ["CT"])
+    xmt = Row(edge, 1, fine(xmt_finger))
+    xmt_x = core_box[2] + 2.5
+    left = small_row(kit, sheet, xmt, "n", xmt_x, [(xmt_finger, xmt_fingers // 2, "B2", "CT", "RG")], ["B2"], ["CT"])[0]
+    right_x = left.x1 + 2 * N_TAP_GAP + TAP_WIDTH
+    halves = [left] + small_row(kit, sheet, xmt, "n", right_x, [(xmt_finger, xmt_fingers - xmt_fingers // 2, "B2", "CT", "RG")],
+                                ["B2"], ["CT"])
     xmt_x1 = halves[-1].x1
     bar(sheet, xmt, halves[0].pads[1], halves[1].pads[0])
     xmt_taps = (xmt_x - N_TAP_GAP - TAP_WIDTH, halves[0].x1 + N_TAP_GAP, xmt_x1 + N_TAP_GAP)

@@ -9,7 +9,9 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+from integ2 import KIT
+
+LAYER_PROPERTIES = os.path.join(KIT, "tech", "sg13g2.lyp")
 
 
 def picture(gds, png, height=960):

@@ -17,7 +17,7 @@ Full scale is 90 uA peak of signal current out of vtoi, which the ladder deliver
 
 The table lists every row of signoff/hoyladder.toml. Each whole-filter figure is simulated with the extracted integ2 and every other block as its schematic (kit junction areas and estimated wire loads); signoff's own tables call these runs schematic. Mismatch rows (`_mm`) are 8 or 5 samples at tt with the kit's fixed-seed mismatch models, each trimmed as a die is. Stretch rows gate nothing. The model rows compare hoyladder/model.py, fitted from block runs at the same corner, with the transistors (doc/notes/model.md).
 
-The table's run drew integ2's top-plate switch XMT in one piece; it is now drawn in two halves with a substrate tie between them (doc/layout.md). The `.ci/run` of 2026-12-25 on a clean clone at commit 2381448, with the halves, met the same 28 rows. At the four corners its figures lie within 0.01 of the table's in each row's unit, except the stretch row adc_loss_stretch (7.733 dB at tt against 8.073 dB, 9.052 dB at ss_hot against 9.067 dB). Under mismatch it read fc_5m_mm 3.834 %, fc_20m_mm 2.36 %, ripple_20m_mm 1.118 dB, ripple_5m_mm 1.023 dB and thd_mm -45.96 dBc at worst. Why the mismatch rows moved more than the corners was not looked into.
+The table's run drew integ2's top-plate switch XMT in one piece; it is now drawn in two halves with a substrate tie between them (doc/layout.md). The `.ci/run` of 2026-12-25 on a clean clone at commit 2381448, with the halves (schematic with the extracted integ2, as the table), met the same 28 rows. At the four corners its figures lie within 0.01 of the table's in each row's unit, except the stretch row adc_loss_stretch (7.733 dB at tt against 8.073 dB, 9.052 dB at ss_hot against 9.067 dB). Under mismatch it read fc_5m_mm 3.834 %, fc_20m_mm 2.36 %, ripple_20m_mm 1.118 dB, ripple_5m_mm 1.023 dB and thd_mm -45.96 dBc at worst. Why the mismatch rows moved more than the corners was not looked into.
 
 <!-- results table, written by python3 -m hoyladder.tables from signoff's spec/values.csv -->
 From the `.ci/run` of 2026-12-24 on a clean clone at commit 7ae1c71 (8 cores, 820 s, SIGNOFF OPEN for hoyladder with the faults integ_feedback_drain and integ1_own_copy on the pending list, SIGNOFF PASS for integ2).

@@ -44,7 +44,7 @@ Every row below is a row of signoff/hoyladder.toml. The minimum, typical (tt: 3.
 
 The crossings column gives the least and greatest figure over the crossing corners of doc/crossings.md (ff_hot, ff_wcs and ss_bcs_hot, with their samples for a row with samples), each with its corner, from the crossings run named at the head of the table. Min and max leave them out.
 
-The table's run drew integ2's top-plate switch XMT in one piece; it is now drawn in two halves with a substrate tie between them (doc/layout.md). The `.ci/run` of 2026-12-25 on a clean clone at commit 2381448, with the halves, met the same 28 rows; `make crossings` was not run on it. At the four corners its figures lie within 0.01 of the table's in each row's unit, except the stretch row adc_loss_stretch (7.733 dB at tt against 8.073 dB, 9.052 dB at ss_hot against 9.067 dB). Under mismatch it read fc_5m_mm 3.834 %, fc_20m_mm 2.36 %, ripple_20m_mm 1.118 dB, ripple_5m_mm 1.023 dB and thd_mm -45.96 dBc at worst. Why the mismatch rows moved more than the corners was not looked into.
+The table's run drew integ2's top-plate switch XMT in one piece; it is now drawn in two halves with a substrate tie between them (doc/layout.md). The `.ci/run` of 2026-12-25 on a clean clone at commit 2381448, with the halves (schematic with the extracted integ2, as the table), met the same 28 rows; `make crossings` was not run on it. At the four corners its figures lie within 0.01 of the table's in each row's unit, except the stretch row adc_loss_stretch (7.733 dB at tt against 8.073 dB, 9.052 dB at ss_hot against 9.067 dB). Under mismatch it read fc_5m_mm 3.834 %, fc_20m_mm 2.36 %, ripple_20m_mm 1.118 dB, ripple_5m_mm 1.023 dB and thd_mm -45.96 dBc at worst. Why the mismatch rows moved more than the corners was not looked into.
 
 <!-- characteristics table, written by python3 -m hoyladder.tables from signoff's spec/values.csv -->
 From the `.ci/run` of 2026-12-24 on a clean clone at commit 7ae1c71 (8 cores, 820 s, SIGNOFF OPEN for hoyladder with the faults integ_feedback_drain and integ1_own_copy on the pending list, SIGNOFF PASS for integ2). The crossings column is from `make crossings CROSSING_JOBS=2` of 2026-12-24, 14:46 to 15:17 UTC, at commit 89a4a9a, on the circuit of that `.ci/run` (schematic with the extracted integ2).
